@@ -1,0 +1,29 @@
+* Bench around the whole modulator (included by the whole-modulator benches; not part of the IP).
+* Needs .params: vdd and vref (from the corner), tb5..tb0 (trim code bits, 0/1).
+* The supply ramps from 0 V in 5 us (no solved operating point); CLK starts at 10 us; RSTN rises at
+* 14.5 us; bit k of the stream is read at 15.9 us + k us, late in P2 after the decision.
+* Sources have real impedance and edges; the sensor is instanced by the deck.
+Vdd vdd_s 0 PWL(0 0 5u {vdd})
+Rdd vdd_s vdd 0.5
+Vref vref_s 0 PWL(0 0 5u {vref})
+Rref vref_s vref 5
+Cref vref 0 100n
+Vclk clk_s 0 PULSE(0 {vdd} 10u 1n 1n 499n 1u)
+Rclk clk_s clk 100
+Vrst rst_s 0 PWL(0 0 14.5u 0 14.501u {vdd})
+Rrst rst_s rstn 1k
+Vt5 t5_s 0 {vdd*tb5}
+Vt4 t4_s 0 {vdd*tb4}
+Vt3 t3_s 0 {vdd*tb3}
+Vt2 t2_s 0 {vdd*tb2}
+Vt1 t1_s 0 {vdd*tb1}
+Vt0 t0_s 0 {vdd*tb0}
+Rt5 t5_s t5 1k
+Rt4 t4_s t4 1k
+Rt3 t3_s t3 1k
+Rt2 t2_s t2 1k
+Rt1 t1_s t1 1k
+Rt0 t0_s t0 1k
+xdut vdd 0 vref clk rstn t5 t4 t3 t2 t1 t0 e1 e2 e3 e4 pm bs madrona
+* the decimator's input and routing
+Cbs bs 0 50f

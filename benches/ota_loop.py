@@ -1,0 +1,86 @@
+"""Benches `ota1` and `ota2`: each OTA's differential and common-mode loop gain with its real network.
+
+    python3 benches/ota_loop.py ota1|ota2
+
+The network is frozen in its P1 and P2 states (benches/statebench.py: operating point from a settled
+clocked transient of the whole modulator). The loop is broken at the OTA's outputs by Middlebrook's
+double injection (a series voltage source and a shunt current source on each output, DM: +-1/2,
+CM: +1/2 both); T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v_ota/v_network and Ti = i_ota/i_network.
+Prints pm_deg (worse DM phase margin of the two states), cm_pm_deg (worse CM), and for ota1 gain_db,
+the OTA's own DC gain: |T| at 1 Hz in the P1 state, where the autozero closes the OTA with beta = 1.
+(For ota2 gain_db is |T| at 1 Hz in its integrating P1 state, with its capacitive feedback.)
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import modrun  # noqa: E402
+import statebench  # noqa: E402
+from meas import core  # noqa: E402
+
+
+def ac_deck(netlist_text, state, op, vdd, vref, which, mode, tag):
+    k = which[-1]
+    net = statebench.network(netlist_text, state, op, vdd, vref, which, True)
+    s = -1 if mode == "dm" else 1
+    combine = "-" if mode == "dm" else "+"
+    return "\n".join([
+        f"* {which} loop gain, {mode}, state {state}",
+        f".include {modrun.env('SIGNOFF_HEADER')}",
+        f".include {modrun.env('SIGNOFF_NETLIST')}",
+        f".include {modrun.ROOT}/benches/lib/sensor.spice",
+        f".param vdd={vdd} vref={vref} avp=0.5 avn={0.5 * s} aip=0 ain=0",
+        net,
+        ".control",
+        "set num_threads=1",
+        "ac dec 20 1 10e9",
+        f"let vo = v(o{k}p) {combine} v(o{k}n)",
+        f"let vn = v(n{k}p) {combine} v(n{k}n)",
+        "let tv = -vo/vn",
+        "alterparam avp=0",
+        "alterparam avn=0",
+        "alterparam aip=0.5",
+        f"alterparam ain={0.5 * s}",
+        "reset",
+        "ac dec 20 1 10e9",
+        f"let io = i(vzp) {combine} i(vzn)",
+        "let ti = io/(1 - io)",
+        "let tvv = ac1.tv",
+        "let t = (tvv*ti - 1)/(tvv + ti + 2)",
+        f"wrdata {tag}.dat real(t) imag(t)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def main():
+    which = sys.argv[1] if len(sys.argv) > 1 else ""
+    if which not in ("ota1", "ota2"):
+        raise modrun.RunError("usage: ota_loop.py ota1|ota2")
+    folder = modrun.env("SIGNOFF_DIR")
+    vdd = float(modrun.env("SIGNOFF_VDD"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    netlist_text = open(modrun.env("SIGNOFF_NETLIST")).read()
+    op = statebench.op_points(folder, vdd, vref, statebench.OP_NODES)
+    jobs = {f"{which}_{st}_{mode}": ac_deck(netlist_text, st, op, vdd, vref, which, mode, f"{which}_{st}_{mode}")
+            for st in ("p1", "p2") for mode in ("dm", "cm")}
+    modrun.run_all(folder, jobs, workers=2)
+    pms = {"dm": [], "cm": []}
+    for tag in jobs:
+        f, (re_, im) = core.read_wrdata(os.path.join(folder, f"{tag}.dat"), 2)
+        pm, fu, a0 = core.phase_margin(f, re_, im)
+        print(f"# {tag}: unity {fu / 1e6:.3f} MHz, |T(1 Hz)| {a0:.2f} dB")
+        print(f"pm_{tag.split('_', 1)[1]} = {pm:.2f}")
+        pms[tag.rsplit("_", 1)[1]].append(pm)
+        if tag.endswith("p1_dm"):
+            print(f"gain_db = {a0:.2f}")
+    print(f"pm_deg = {core.worst(pms['dm'], 'min'):.2f}")
+    print(f"cm_pm_deg = {core.worst(pms['cm'], 'min'):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(modrun.main_guard(main))

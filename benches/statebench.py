@@ -1,0 +1,139 @@
+"""The modulator's analog network frozen in one clock state, for AC and .noise benches (ota1, ota2, noise).
+
+The switched-capacitor network has nodes that touch only capacitors (summing nodes, the OTA gates behind
+Ch, the held Cint1 plates, the SC common-mode feedback node). Their operating point comes from a settled
+clocked transient of the whole modulator (read at the end of P1 and of P2), and each is held there by a
+bench-only 1e14-ohm resistor, whose corner (below 1 mHz with the picofarads on these nodes) lies far
+below the 1 Hz where the sweeps start. Where a node is the input of an OTA whose feedback is only
+capacitive in that state, the bench resistor runs from the OTA's output instead, so the OTA finds its own
+DC point (as the autozero does); the SC common-mode feedback is copied at DC the same way, by a resistor
+from the outputs' mean shifted by the transient's cmfb-to-output-mean difference. The phases are held at
+DC levels of the state; everything else is the real circuit: bias and vcm blocks, integ1, trim, integ2,
+the OTAs, the comparator's inputs, and the bench sensor with its pads.
+"""
+import os
+import re
+
+import modrun
+
+STATE_TIMES = {"p1": 45.45e-6, "p2": 45.95e-6}  # late in P1 (CLK high 45..45.5 us) and late in P2
+HOLD = "1e14"
+
+
+def phase_levels(state, vdd):
+    """DC levels of every phase signal in a state, with y = 0 (the steering picks the 'y = 0' paths)."""
+    hi, lo = vdd, 0.0
+    p1 = state == "p1"
+    lv = {
+        "P1": hi if p1 else lo, "P1E": hi if p1 else lo, "P2": lo if p1 else hi, "P2E": lo if p1 else hi,
+        "S1P": lo, "S1N": hi if p1 else lo, "S2P": lo, "S2N": lo if p1 else hi, "RST": lo, "LAT": lo if p1 else hi,
+    }
+    out = {}
+    for k, v in lv.items():
+        out[k] = v
+        out[k + "B"] = hi - v
+    return out
+
+
+def op_points(folder, vdd, vref, nodes, tag="op"):
+    """Run the whole modulator (dC = 0, code 0) to 46 us and read each node at the end of P1 and P2.
+
+    Returns {state: {node: volts}}; nodes are hierarchical names such as 'xdut.sa'.
+    """
+    meas = []
+    for st, t in STATE_TIMES.items():
+        for k, n in enumerate(nodes):
+            meas.append(f"meas tran {st}_{k} find v({n}) at={t:.6g}")
+            meas.append(f'echo "OPV {st} {n} $&{st}_{k}"')
+    text = modrun.deck(tag, 0.0, 0, 31, vdd, vref, saves=tuple(f"v({n})" for n in nodes))
+    text = text.replace(f"wrdata {tag}_bs.dat v(bs)", "\n".join(meas))
+    text = re.sub(r"(?m)^tran .*$", "tran 2n 46u", text)
+    text = re.sub(rf"(?m)^wrdata {tag}_nodes\.dat .*$", "", text)
+    log = modrun.run(folder, tag, text)
+    vals = {st: {} for st in STATE_TIMES}
+    for st, n, v in re.findall(r"(?m)^OPV (\w+) (\S+) (\S+)$", open(log).read()):
+        vals[st][n] = float(v)
+    for st in STATE_TIMES:
+        missing = [n for n in nodes if n not in vals[st]]
+        if missing:
+            raise modrun.RunError(f"operating point: no value for {missing} in {st}")
+    return vals
+
+
+def subckt(netlist_text, name):
+    m = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends\b.*?$", netlist_text)
+    if not m:
+        raise modrun.RunError(f"no .subckt {name} in the netlist")
+    return m.group(0)
+
+
+def ota_copy(netlist_text, new_name, shift):
+    """The ota cell renamed, with its SC CMFB node copied at DC (bench-only, 1e14 ohm)."""
+    body = subckt(netlist_text, "ota")
+    if not re.search(r"(?m)^\S+ cmfb ", body) and " cmfb " not in body:
+        raise modrun.RunError("the ota cell has no net 'cmfb' to hold")
+    body = re.sub(r"(?i)^\.subckt ota\b", f".subckt {new_name}", body, count=1)
+    hold = (f"* bench-only DC copy of the SC CMFB: cmfb follows the outputs' mean + {shift:.6g} V\n"
+            f"Rbm1 OUTP bmid {HOLD}\nRbm2 OUTN bmid {HOLD}\nVbsh bsh bmid {shift:.9g}\nRbcm cmfb bsh {HOLD}\n")
+    return re.sub(r"(?im)^\.ends.*$", hold + ".ends", body, count=1)
+
+
+def integ1_copy(netlist_text, new_name, holds):
+    """The integ1 cell renamed, with internal capacitor-only nets held (bench-only, 1e14 ohm): {net: volts}."""
+    body = subckt(netlist_text, "integ1")
+    body = re.sub(r"(?i)^\.subckt integ1\b", f".subckt {new_name}", body, count=1)
+    lines = [f"* bench-only holds of capacitor-only nets at the transient's values"]
+    for k, (net, v) in enumerate(holds.items()):
+        lines += [f"Rbh{k} {net} bh{k} {HOLD}", f"Vbh{k} bh{k} 0 {v:.9g}"]
+    return re.sub(r"(?im)^\.ends.*$", "\n".join(lines) + "\n.ends", body, count=1)
+
+
+OP_NODES = ["xdut.sa", "xdut.sb", "xdut.xint1.ca", "xdut.xint1.cb", "xdut.xota1.cmfb", "xdut.out1p",
+            "xdut.out1n", "xdut.xota2.cmfb", "xdut.out2p", "xdut.out2n"]
+
+
+def network(netlist_text, state, op, vdd, vref, brk, inject):
+    """Deck body of the frozen network in `state` ('p1' or 'p2').
+
+    brk: 'ota1' or 'ota2', the OTA whose outputs carry the Middlebrook injection sources Vzp/Vzn and
+    Izp/Izn (AC amplitudes from .params avp avn aip ain); inject=False leaves them at 0 (for .noise).
+    """
+    v = op[state]
+    sh1 = v["xdut.xota1.cmfb"] - (v["xdut.out1p"] + v["xdut.out1n"]) / 2
+    sh2 = v["xdut.xota2.cmfb"] - (v["xdut.out2p"] + v["xdut.out2n"]) / 2
+    out = [ota_copy(netlist_text, "ota_h1", sh1), ota_copy(netlist_text, "ota_h2", sh2)]
+    i1 = {"CA": v["xdut.xint1.ca"], "CB": v["xdut.xint1.cb"]} if state == "p1" else {}
+    out.append(integ1_copy(netlist_text, "integ1_h", i1))
+    out += [f"Vdd vdd 0 {vdd}", f"Vref vref_s 0 {vref}", "Rref vref_s vref 5", "Cref vref 0 100n",
+            "Vrstn rstn 0 {}".format(vdd)]
+    for sig, lvl in phase_levels(state, vdd).items():
+        out.append(f"V{sig} {sig} 0 {lvl}")
+    for k in range(6):
+        out.append(f"Vt{k} trim{k} 0 0")
+    out += [
+        "xbias vdd 0 iota1 iota2 ivcm bias",
+        "xvcm vdd 0 vref ivcm pm vcm",
+        "xs e1 e2 e3 e4 pm 0 sensor dc=0",
+        "xint1 vdd 0 vref pm e1 e2 e3 e4 sa sb ga gb n1p n1n P1 P1B P2 P2B P1E P1EB S2P S2PB S2N S2NB RST RSTB integ1_h",
+        "xota1 vdd 0 ga gb o1p o1n iota1 pm P1 P1B P2 P2B ota_h1",
+        "xtrim vdd 0 vref pm sa sb P1 P2B trim0 trim1 trim2 trim3 trim4 trim5 trim",
+        "xint2 vdd 0 vref pm n1p n1n xa xb n2p n2n P1 P1B P2 P2B P2E P2EB S1P S1PB S1N S1NB RST RSTB integ2",
+        "xota2 vdd 0 xb xa o2p o2n iota2 pm P1 P1B P2 P2B ota_h2",
+        "xcmp vdd 0 n2p n2n LAT rstn y yb bs comparator",
+        "Cbs bs 0 50f",
+    ]
+    for k in (1, 2):
+        if brk == f"ota{k}":
+            amp = ("{avp}", "{avn}", "{aip}", "{ain}") if inject else ("0", "0", "0", "0")
+            out += [f"Vzp n{k}p o{k}p DC 0 AC {amp[0]}", f"Vzn n{k}n o{k}n DC 0 AC {amp[1]}",
+                    f"Izp 0 n{k}p DC 0 AC {amp[2]}", f"Izn 0 n{k}n DC 0 AC {amp[3]}"]
+        else:
+            out += [f"Vzp{k} n{k}p o{k}p 0", f"Vzn{k} n{k}n o{k}n 0"]
+    out.append("* bench-only DC paths (1e14 ohm): OTA2's capacitive feedback copied at DC")
+    out += [f"Rbx1 xa n2p {HOLD}", f"Rbx2 xb n2n {HOLD}"]
+    if state == "p2":
+        out.append("* P2: summing nodes held at the transient's values; OTA1's gates fed back at DC as in autozero")
+        out += [f"Rbs1 sa bsa {HOLD}", f"Vbs1 bsa 0 {v['xdut.sa']:.9g}",
+                f"Rbs2 sb bsb {HOLD}", f"Vbs2 bsb 0 {v['xdut.sb']:.9g}",
+                f"Rbg1 ga n1n {HOLD}", f"Rbg2 gb n1p {HOLD}"]
+    return "\n".join(out)

@@ -1,0 +1,42 @@
+"""Reading the whole modulator's transient: bitstream, static mean, peaks of v1 and v2, supply current.
+
+The bench (benches/lib/chip_bench.spice) starts CLK at 10 us and releases RSTN at 14.5 us; bit k is
+read at T_FIRST + k * PERIOD, late in P2, after the comparator has decided.
+"""
+import numpy as np
+
+from . import MeasError
+from .core import bits_from_wave, mean_to_pf, read_wrdata, sinc2_mean
+
+PERIOD = 1e-6
+T_FIRST = 15.9e-6
+WINDOW_N = 128          # sinc2 window: 2 x 128 bits
+SETTLE_BITS = 20        # bits after reset before the window may start
+
+
+def tstop(nbits):
+    """Transient stop time that holds nbits read bits."""
+    return T_FIRST + (nbits - 1) * PERIOD + 0.2e-6
+
+
+def read_stream(path, vdd, nbits):
+    """Bits from a `wrdata FILE v(bs)` record."""
+    t, (v,) = read_wrdata(path, 1)
+    return bits_from_wave(t, v, T_FIRST, PERIOD, nbits, vdd)
+
+
+def static_reading(bits):
+    """(mean, dC in pF) of the last 2 x 128 bits, read as dC = (2 mean - 1) 0.5 pF."""
+    if len(bits) < SETTLE_BITS + 2 * WINDOW_N:
+        raise MeasError(f"{len(bits)} bits: fewer than {SETTLE_BITS} settling bits plus the window")
+    m = sinc2_mean(bits, WINDOW_N)
+    return m, mean_to_pf(m)
+
+
+def peaks(path, nvec, t_from):
+    """Largest |v - 0.6 V| of each of nvec node voltages (wrdata file) after t_from."""
+    t, vs = read_wrdata(path, nvec)
+    sel = t >= t_from
+    if not np.any(sel):
+        raise MeasError(f"{path}: nothing after {t_from} s")
+    return [float(np.max(np.abs(v[sel] - 0.6))) for v in vs]

@@ -1,0 +1,171 @@
+"""Short tests of the measurement code: known answers, both orders where a worst is picked, bad input."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas import core
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_sinc2_weights_are_a_triangle_summing_to_one():
+    w = core.sinc2_weights(4)
+    assert np.allclose(w * 20, [1, 2, 3, 4, 4, 3, 2, 1])
+
+
+def test_sinc2_mean_known_density():
+    bits = np.array([1, 1, 1, 0] * 200)  # density 3/4
+    assert core.sinc2_mean(bits, 128) == pytest.approx(0.75, abs=0.004)
+    # the window takes the LAST 2n bits: a stream that was 0 early and 1 late reads 1
+    assert core.sinc2_mean(np.r_[np.zeros(300, int), np.ones(256, int)], 128) == 1.0
+
+
+def test_sinc2_mean_refuses_short_or_garbled():
+    with pytest.raises(MeasError):
+        core.sinc2_mean(np.ones(255, int), 128)
+    with pytest.raises(MeasError):
+        core.sinc2_mean(np.r_[np.ones(255, int), [2]], 128)
+
+
+def test_mean_to_pf_sign_and_scale():
+    assert core.mean_to_pf(0.75) == pytest.approx(0.25)   # rises with density
+    assert core.mean_to_pf(0.25) == pytest.approx(-0.25)
+    with pytest.raises(MeasError):
+        core.mean_to_pf(1.2)
+
+
+def test_static_line_known_gain_and_inl_in_any_order():
+    x = [-0.25, 0.0, 0.25]
+    y = [-0.25 * 0.9 + 0.01, 0.01 + 0.002, 0.25 * 0.9 + 0.01]  # gain 0.9, middle 2 fF above the line
+    g, inl = core.static_line(x, y)
+    assert g == pytest.approx(0.9)
+    assert inl == pytest.approx(100 * 0.002 / 0.5)
+    g2, inl2 = core.static_line(x[::-1], y[::-1])
+    assert (g2, inl2) == pytest.approx((g, inl))
+
+
+def test_static_line_refuses_inverted_or_bad():
+    with pytest.raises(MeasError):
+        core.static_line([-0.25, 0, 0.25], [0.25, 0, -0.25])
+    with pytest.raises(MeasError):
+        core.static_line([-0.25, 0], [0, 0])
+    with pytest.raises(MeasError):
+        core.static_line([-0.25, 0, 0.25], [0, float("nan"), 0.1])
+
+
+def test_sine_fit_known_amplitude_and_residual():
+    t = np.arange(0, 2e-3, 1 / 8000)
+    y = 0.1 + 0.25 * np.sin(2 * np.pi * 500 * t + 0.3) + 0.01 * np.where(np.arange(t.size) % 2, 1, -1)
+    off, amp, ph, res = core.sine_fit(t, y, 500)
+    assert off == pytest.approx(0.1, abs=1e-6)
+    assert amp == pytest.approx(0.25, rel=1e-6)
+    assert res == pytest.approx(0.01, rel=1e-3)
+    with pytest.raises(MeasError):
+        core.sine_fit(t[:4], y[:4], 500)
+    with pytest.raises(MeasError):
+        core.sine_fit(t[:10], y[:10], 500)  # less than one period
+
+
+def _one_pole_two_pole(a0=1000.0, p1=1e3, p2=1e6):
+    f = np.logspace(0, 9, 2000)
+    s = 1j * f
+    t = a0 / ((1 + s / p1) * (1 + s / p2))
+    return f, t
+
+
+def test_phase_margin_known_answer():
+    # a0 = 1000, poles at 1 kHz and 1 MHz: unity near 786 kHz; PM = 180 - atan(fu/1k) - atan(fu/1M)
+    f, t = _one_pole_two_pole()
+    pm, fu, a0 = core.phase_margin(f, t.real, t.imag)
+    mag = lambda x: 1000 / abs((1 + 1j * x / 1e3) * (1 + 1j * x / 1e6))
+    assert mag(fu) == pytest.approx(1.0, rel=1e-3)
+    expect = 180 - math.degrees(math.atan(fu / 1e3)) - math.degrees(math.atan(fu / 1e6))
+    assert pm == pytest.approx(expect, abs=0.2)
+    assert a0 == pytest.approx(60.0, abs=0.01)
+
+
+def test_phase_margin_refuses_swapped_sign_and_no_crossing():
+    f, t = _one_pole_two_pole()
+    with pytest.raises(MeasError):
+        core.phase_margin(f, -t.real, -t.imag)
+    with pytest.raises(MeasError):
+        core.phase_margin(f[:100], t.real[:100], t.imag[:100])
+
+
+def test_worst_picks_in_both_orders():
+    assert core.worst([61.0, 55.0], "min") == 55.0
+    assert core.worst([55.0, 61.0], "min") == 55.0
+    assert core.worst([3.0, 7.0], "max") == 7.0
+    assert core.worst([7.0, 3.0], "max") == 7.0
+    with pytest.raises(MeasError):
+        core.worst([], "min")
+
+
+def test_rss_known_and_refuses_negative():
+    assert core.rss({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
+    with pytest.raises(MeasError):
+        core.rss({"a": -1.0})
+    with pytest.raises(MeasError):
+        core.rss({})
+
+
+def test_mean_current_known_and_window():
+    t = np.linspace(0, 1e-3, 1001)
+    i = np.where(t < 0.5e-3, 100e-6, 300e-6)
+    assert core.mean_current(t, i, 0.5e-3, 1e-3) == pytest.approx(300e-6, rel=1e-3)
+    assert core.mean_current(t, i, 0.0, 1e-3) == pytest.approx(200e-6, rel=1e-2)
+    with pytest.raises(MeasError):
+        core.mean_current(t, i, 0.5e-3, 2e-3)
+
+
+def test_bits_from_wave_edges_and_undecided():
+    period = 1e-6
+    t = np.linspace(0, 10e-6, 10001)
+    v = np.where((t % period) < 0.5e-6, 1.8, 0.0)  # high in the first half of each cycle
+    assert list(core.bits_from_wave(t, v, 0.25e-6, period, 5, 1.8)) == [1] * 5
+    assert list(core.bits_from_wave(t, v, 0.75e-6, period, 5, 1.8)) == [0] * 5
+    with pytest.raises(MeasError):
+        core.bits_from_wave(t, np.full_like(t, 0.9), 0.25e-6, period, 5, 1.8)
+    with pytest.raises(MeasError):
+        core.bits_from_wave(t, v, 0.25e-6, period, 50, 1.8)
+
+
+def test_read_wrdata_and_loopgain_cli(tmp_path):
+    f, t = _one_pole_two_pole()
+    good = tmp_path / "lg.dat"
+    np.savetxt(good, np.column_stack([f, t.real, f, t.imag]))
+    x, (re, im) = core.read_wrdata(good, 2)
+    assert np.allclose(re + 1j * im, t)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    out = subprocess.run([sys.executable, "-m", "meas.loopgain", "pm_deg", "lg.dat"],
+                         capture_output=True, text=True, env=env, cwd=ROOT)
+    assert out.returncode == 0, out.stderr
+    assert [l for l in out.stdout.splitlines() if l.startswith("pm_deg =")]
+    garbled = tmp_path / "bad.dat"
+    garbled.write_text("1 2 3\nfoo bar\n")
+    out = subprocess.run([sys.executable, "-m", "meas.loopgain", "pm_deg", "bad.dat"],
+                         capture_output=True, text=True, env=env, cwd=ROOT)
+    assert out.returncode == 1 and "pm_deg =" not in out.stdout
+    out = subprocess.run([sys.executable, "-m", "meas.loopgain", "pm_deg", "missing.dat"],
+                         capture_output=True, text=True, env=env, cwd=ROOT)
+    assert out.returncode == 1
+
+
+def test_sinc3_decimate_known_dc_and_edge():
+    bits = np.array([1, 1, 1, 0] * 1000)  # density 3/4 -> +0.5 in +-1 terms
+    w = core.sinc3_decimate(bits, 125)
+    assert np.allclose(w, 0.5, atol=0.02)
+    assert w.size == bits.size // 125 - 2
+    step = np.r_[np.zeros(1000, int), np.ones(1000, int)]
+    w = core.sinc3_decimate(step, 100)
+    assert w[0] == pytest.approx(-1.0) and w[-1] == pytest.approx(1.0)
+    assert np.all(np.diff(w) >= -1e-12)  # a rising step reads rising, not falling
+    with pytest.raises(MeasError):
+        core.sinc3_decimate(np.ones(200, int), 125)
+    with pytest.raises(MeasError):
+        core.sinc3_decimate(np.r_[np.ones(500, int), [3]], 125)

@@ -1,0 +1,67 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Newest last.
+
+## ota (folded cascode, SC CMFB)
+- **DC gain 56.6 dB in the first cut.** Cause: input pair and cascodes at L = 0.5 um gave intrinsic
+  gains of only 24..53 and a fold node of about 16 kohm. Fix: pair L = 1 um, NMOS cascodes 48/1,
+  PMOS cascodes 48/2, wider sinks: 68.3 dB at tt.
+- **Output common mode 11.5 mV off at tt.** Cause: the NMOS that fed the PMOS reference sat at
+  1.06 V of Vds against 0.3 V in its mirrors, so every PMOS current ran about 5% high. Fix: cascode that
+  reference, move the cascode bias VCN to its own half-unit branch, PMOS unit L = 2 um: within 4.2 mV
+  at every corner.
+- **Fold node at 0.38 V at ss_hot.** Cause: a triode-resistor bias for the NMOS cascodes rises too much
+  with temperature and pushed the cascodes out of saturation near a 0.45 V output. Fix: a weak-diode
+  bias. The gain across the output swing at the hot corners stayed short (62 dB at +-0.15 V a side at
+  ss_hot) and was taken up again.
+- **An nfet_01v8 of W = 0.4 um stopped the run.** Cause: no model bin below 0.42 um. Fix: W = 0.42 um.
+- **Loop gain wrong at 1 Hz in a design bench.** Cause: 1e12 H DC-feedback inductors were not large
+  enough. Fix: 1e15 H, read at 10 Hz (design benches only; the project's ota1/ota2 benches hold DC
+  with 1e14-ohm resistors).
+
+## bias (constant-gm) and vcm (VREF/2 buffer)
+- **No PMOS headroom at 1.62 V.** Cause: standard-threshold PMOS need 1.15..1.26 V of Vsg at 5 uA.
+  Fix: lvt PMOS throughout.
+- **bias cascodes in triode at ss_hot.** Cause: the 1/8-wide diode that biases the PMOS cascodes set
+  their gate too low (0.09 V across a cascode). Fix: that diode 2/2.
+- **Bias current moved 4..6% over 1.62..1.98 V.** Cause: M2's drain followed VDD and its DIBL is
+  amplified with only ~70 mV across R. Fix: lvt NMOS cascodes and a better cascode bias: 0.5..0.7%.
+- **vcm loop gain collapsed (31 dB at tt, 16 dB at the fast-hot crossing) and VCM sat 7 mV high.**
+  Cause: a strongly inverted 4/4 NMOS mirror (Vgs 0.75..0.96 V) squeezed the input pair. Fix: mirror
+  16/8, whose Vgs of ~0.65 V matches VCM.
+- **A design bench missed 16 pF of the buffer's load.** Cause: ngspice's `sw` switches do not load an
+  AC analysis, so the two 8 pF summing nodes reset to VCM never appeared. Fix: clocked conductances in
+  that design bench (the project's vcm bench uses the real blocks).
+- **Start-up took 6.3 us at ss_cold after the mirrors grew.** Cause: the start-up device could lift NB
+  only to 0.53 V while 3.6 pF of PMOS gate discharged through nanoamps. Fix: an lvt start-up device from
+  PB to NB and a weak (1/4) release device: 0.93 us.
+- **Mismatch too large (bias sigma 5.8%, VCM sigma 1.3 mV).** Cause: 8/2 mirrors and a 40/2 pair. Fix:
+  16/4 mirrors, 40/4 pair and a 16/8 NMOS mirror: 3.7% and 1.0 mV (30 seeds at tt).
+
+## comparator and phases
+- **Comparator offset sigma 7.5 mV with an 8/0.35 lvt pair.** Cause: the pair ran at high overdrive
+  with little area. Fix: a 40/0.8 pair against a W = 4 tail: sigma 2.4 mV (30 seeds at tt). It costs
+  more common-mode kickback and ~0.15 uA of leakage while LAT is high.
+- **Early-phase lead spread 2.1x over the corners (2.06 ns at ff_cold to 4.35 ns at ss_hot).** Cause:
+  the RC delay spreads ~1.75x, and the inverter reading the slow RC ramp and the NOR's series PMOS were
+  slow at ss. Fix: an NMOS-strong detector with a squaring stage, P taken from the delayed phase
+  instead of a NOR, a wider charge switch: 2.08..3.97 ns.
+- **A PMOS-strong detector made the lead worse (4.2 ns at ss_hot).** Cause: its weak NMOS pulled the
+  output down too slowly. Fix: replaced as above.
+
+- (ota, continued) **Gain across the output swing short at the hot corners (62 dB at +-0.15 V a side,
+  ss_hot).** Cause: the NMOS side (gm5 ro5 (ro3 || ro1), ~3 Mohm against ~20 Mohm on the PMOS side)
+  limited the gain. Fix: input pair 240/1.5, fold sinks 144/3, NMOS cascodes 80/2.5, folding branches
+  at 2 units: 75.7 dB at tt, >= 73.6 dB at every corner and the fast-hot crossing, >= 70.7 dB across
+  +-0.1 V a side.
+- (ota) **Differential phase margin fell to 65.5 deg at ff_cold with 128/4 NMOS cascodes.** Cause: ~3 pF
+  of cascode gate on the fold node put a pole near 18 MHz. Fix: 80/2.5: 78 deg.
+- (ota) **Common-mode loop slowed (unity 4.2 MHz) with 128/4 sinks.** Cause: 8.7 pF of sink gate on
+  `cmfb` lowered the sense gain. Fix: sinks at L = 3, W/L = 48: CM error <= 5.3 mV.
+- (ota) **Large-step settling tail of 74 ppm at 470 ns (0.4 V step, ss_hot).** Cause: a cascode cut off
+  while slewing, its fold node jumped ~0.8 V and kicked the cascode gate bias through the larger gates;
+  a 5 uA diode restored it slowly. Fix: that bias branch at 15 uA: 9 ppm.
+- (ota) **Doubled CMFB sense capacitors slowed the SC CMFB's convergence (17 mV error at 13 us).**
+  Cause: a smaller refresh-to-sense ratio. Fix: reverted.
+
+## whole modulator
