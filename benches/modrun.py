@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -55,11 +56,11 @@ def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",)):
     lines += [
         f".include {ROOT}/benches/lib/chip_bench.spice",
         f"xs e1 e2 e3 e4 pm 0 sensor dc={dc_pf}p",
-        ".options method=gear reltol=1e-3",
+        ".options method=trap reltol=1e-3 klu bypass=1",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
-        f"tran 2n {modulator.tstop(nbits):.4g}",
+        f"tran 50n {modulator.tstop(nbits):.4g}",
         f"wrdata {tag}_bs.dat v(bs)",
     ]
     if len(saves) > 1:
@@ -77,9 +78,14 @@ def run(folder, tag, text):
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(folder, f"{tag}.log")
+    t0 = time.monotonic()
     with open(log, "w") as f:
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=f, stderr=subprocess.STDOUT,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    m = re.search(r"(?m)^tran\s+\S+\s+(\S+)", text)
+    if m:  # wall seconds and simulated seconds of this run, for the CI's speed line (benches/speed.py)
+        with open(os.path.join(folder, f"{tag}.speed"), "w") as f:
+            f.write(f"{time.monotonic() - t0:.3f} {m.group(1)}\n")
     text = open(log).read()
     bad = NGSPICE_ERR.search(text)
     if done.returncode != 0 or bad:

@@ -5,11 +5,11 @@
 .param tb5=0 tb4=0 tb3=0 tb2=0 tb1=0 tb0=0
 .include $ROOT/benches/lib/chip_bench.spice
 xs e1 e2 e3 e4 pm 0 sensor dc=0
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3 klu bypass=1
 .control
 set num_threads=1
 save v(bs)
-tran 10n 291.1u
+tran 50n 291.1u
 wrdata offset_bs.dat v(bs)
 .endc
 .end

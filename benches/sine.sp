@@ -6,11 +6,11 @@
 .param tb5=0 tb4=0 tb3=0 tb2=0 tb1=0 tb0=0
 .include $ROOT/benches/lib/chip_bench.spice
 xs e1 e2 e3 e4 pm 0 sensor_sine amp=0.25p freq=500 t0=14.5u
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3 klu bypass=1
 .control
 set num_threads=1
 save v(bs) i(vdd) v(xdut.xint1.ca) v(xdut.xint1.cb) v(xdut.out2p) v(xdut.out2n)
-tran 10n 2615.1u
+tran 50n 2615.1u
 wrdata sine_bs.dat v(bs)
 wrdata sine_idd.dat i(vdd)
 wrdata sine_nodes.dat v(xdut.xint1.ca) v(xdut.xint1.cb) v(xdut.out2p) v(xdut.out2n)

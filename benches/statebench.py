@@ -47,7 +47,7 @@ def op_points(folder, vdd, vref, nodes, tag="op"):
             meas.append(f'echo "OPV {st} {n} $&{st}_{k}"')
     text = modrun.deck(tag, 0.0, 0, 31, vdd, vref, saves=tuple(f"v({n})" for n in nodes))
     text = text.replace(f"wrdata {tag}_bs.dat v(bs)", "\n".join(meas))
-    text = re.sub(r"(?m)^tran .*$", "tran 2n 46u", text)
+    text = re.sub(r"(?m)^tran .*$", "tran 50n 46u", text)
     text = re.sub(rf"(?m)^wrdata {tag}_nodes\.dat .*$", "", text)
     log = modrun.run(folder, tag, text)
     vals = {st: {} for st in STATE_TIMES}

@@ -87,24 +87,24 @@ C {lab_pin.sym} 700 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 700 520 0 1 {name=l52 lab=VSS}
 T {reset OB, matched to M9} 720 560 0 0 0.15 0.15 {}
 T {equal buffers on OA/OB (equal load on both latch outputs)} -100 670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MBAn L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MBAn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l53 lab=RN}
 C {lab_pin.sym} -20 780 0 0 {name=l54 lab=OA}
-C {lab_pin.sym} 20 810 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 20 810 0 1 {name=l55 lab=RNX}
 C {lab_pin.sym} 20 780 0 1 {name=l56 lab=VSS}
-T {RN low = decided INP<INN; min size, same as on OB} 40 820 0 0 0.15 0.15 {}
+T {RN = NAND3(OA, LAT, WIN): low = decided INP<INN, only in the decision window (W=1: 3-stack)} 40 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 780 0 0 {name=MBAp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 810 0 1 {name=l57 lab=RN}
 C {lab_pin.sym} 320 780 0 0 {name=l58 lab=OA}
 C {lab_pin.sym} 360 750 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 360 780 0 1 {name=l60 lab=VDD}
 T {RN low = decided INP<INN; min size, same as on OB} 380 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 780 0 0 {name=MBBn L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 780 0 0 {name=MBBn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 750 0 1 {name=l61 lab=SN}
 C {lab_pin.sym} 660 780 0 0 {name=l62 lab=OB}
-C {lab_pin.sym} 700 810 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 700 810 0 1 {name=l63 lab=SNX}
 C {lab_pin.sym} 700 780 0 1 {name=l64 lab=VSS}
-T {SN low = decided INP>INN; min size, same as on OA} 720 820 0 0 0.15 0.15 {}
+T {SN = NAND3(OB, LAT, WIN): low = decided INP>INN, only in the decision window (W=1: 3-stack)} 720 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 780 0 0 {name=MBBp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 810 0 1 {name=l65 lab=SN}
 C {lab_pin.sym} 1000 780 0 0 {name=l66 lab=OB}
@@ -112,6 +112,88 @@ C {lab_pin.sym} 1040 750 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1040 780 0 1 {name=l68 lab=VDD}
 T {SN low = decided INP>INN; min size, same as on OA} 1060 820 0 0 0.15 0.15 {}
 T {SR latch with async reset: Y = not(SN*YB + RST), YB = not(RN*Y*RSTN)} -100 930 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MBAg L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=lga0 lab=RNX}
+C {lab_pin.sym} -20 1200 0 0 {name=lga1 lab=LAT}
+C {lab_pin.sym} 20 1230 0 1 {name=lga2 lab=RNW}
+C {lab_pin.sym} 20 1200 0 1 {name=lga3 lab=VSS}
+T {MBAg: LAT foot of the RN NAND: RN is held high while LAT is low, before LATB resets OA/OB} 40 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1200 0 0 {name=MBAq L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1230 0 1 {name=lgb0 lab=RN}
+C {lab_pin.sym} 320 1200 0 0 {name=lgb1 lab=LAT}
+C {lab_pin.sym} 360 1170 0 1 {name=lgb2 lab=VDD}
+C {lab_pin.sym} 360 1200 0 1 {name=lgb3 lab=VDD}
+T {MBAq: pulls RN high when LAT is low} 380 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1200 0 0 {name=MBBg L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1170 0 1 {name=lgc0 lab=SNX}
+C {lab_pin.sym} 660 1200 0 0 {name=lgc1 lab=LAT}
+C {lab_pin.sym} 700 1230 0 1 {name=lgc2 lab=SNW}
+C {lab_pin.sym} 700 1200 0 1 {name=lgc3 lab=VSS}
+T {MBBg: LAT foot of the SN NAND, as MBAg} 720 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1200 0 0 {name=MBBq L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1230 0 1 {name=lgd0 lab=SN}
+C {lab_pin.sym} 1000 1200 0 0 {name=lgd1 lab=LAT}
+C {lab_pin.sym} 1040 1170 0 1 {name=lgd2 lab=VDD}
+C {lab_pin.sym} 1040 1200 0 1 {name=lgd3 lab=VDD}
+T {MBBq: pulls SN high when LAT is low} 1060 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MBAw L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=lwa0 lab=RNW}
+C {lab_pin.sym} -20 1400 0 0 {name=lwa1 lab=WIN}
+C {lab_pin.sym} 20 1430 0 1 {name=lwa2 lab=VSS}
+C {lab_pin.sym} 20 1400 0 1 {name=lwa3 lab=VSS}
+T {MBAw: WIN foot of the RN NAND3} 40 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1400 0 0 {name=MBAx L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1430 0 1 {name=lwb0 lab=RN}
+C {lab_pin.sym} 320 1400 0 0 {name=lwb1 lab=WIN}
+C {lab_pin.sym} 360 1370 0 1 {name=lwb2 lab=VDD}
+C {lab_pin.sym} 360 1400 0 1 {name=lwb3 lab=VDD}
+T {MBAx: pulls RN high once the window has closed} 380 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1400 0 0 {name=MBBw L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1370 0 1 {name=lwc0 lab=SNW}
+C {lab_pin.sym} 660 1400 0 0 {name=lwc1 lab=WIN}
+C {lab_pin.sym} 700 1430 0 1 {name=lwc2 lab=VSS}
+C {lab_pin.sym} 700 1400 0 1 {name=lwc3 lab=VSS}
+T {MBBw: WIN foot of the SN NAND3} 720 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1400 0 0 {name=MBBx L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1430 0 1 {name=lwd0 lab=SN}
+C {lab_pin.sym} 1000 1400 0 0 {name=lwd1 lab=WIN}
+C {lab_pin.sym} 1040 1370 0 1 {name=lwd2 lab=VDD}
+C {lab_pin.sym} 1040 1400 0 1 {name=lwd3 lab=VDD}
+T {MBBx: pulls SN high once the window has closed} 1060 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1400 0 0 {name=RW W=0.35 L=58.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1370 0 0 {name=lwr0 lab=LATB}
+C {lab_pin.sym} 1400 1430 0 0 {name=lwr1 lab=RCW}
+C {lab_pin.sym} 1380 1400 0 0 {name=lwr2 lab=VSS}
+T {RW: ~60 kohm (58/0.35 high_po) with CWIN ~0.13 pF: the decision window closes ~5 ns after LAT rises (1 mV decides in <= 2.3 ns at ss_cold)} 1440 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1400 0 0 {name=CWIN model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1370 0 0 {name=lwc0 lab=RCW}
+C {lab_pin.sym} 1700 1430 0 0 {name=lwc1 lab=VSS}
+T {CWIN: 8x8 MIM, ~0.13 pF} 1740 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MW1n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=lw10 lab=WB1}
+C {lab_pin.sym} -20 1600 0 0 {name=lw11 lab=RCW}
+C {lab_pin.sym} 20 1630 0 1 {name=lw12 lab=VSS}
+C {lab_pin.sym} 20 1600 0 1 {name=lw13 lab=VSS}
+T {MW1: squares the slow RC ramp (minimum size)} 40 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1600 0 0 {name=MW1p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1630 0 1 {name=lw20 lab=WB1}
+C {lab_pin.sym} 320 1600 0 0 {name=lw21 lab=RCW}
+C {lab_pin.sym} 360 1570 0 1 {name=lw22 lab=VDD}
+C {lab_pin.sym} 360 1600 0 1 {name=lw23 lab=VDD}
+T {} 380 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1600 0 0 {name=MW2n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1570 0 1 {name=lw30 lab=WIN}
+C {lab_pin.sym} 660 1600 0 0 {name=lw31 lab=WB1}
+C {lab_pin.sym} 700 1630 0 1 {name=lw32 lab=VSS}
+C {lab_pin.sym} 700 1600 0 1 {name=lw33 lab=VSS}
+T {MW2: drives WIN into four gates} 720 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1600 0 0 {name=MW2p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1630 0 1 {name=lw40 lab=WIN}
+C {lab_pin.sym} 1000 1600 0 0 {name=lw41 lab=WB1}
+C {lab_pin.sym} 1040 1570 0 1 {name=lw42 lab=VDD}
+C {lab_pin.sym} 1040 1600 0 1 {name=lw43 lab=VDD}
+T {} 1060 1640 0 0 0.15 0.15 {}
+T {Decision window: RN and SN can set the SR latch only while LAT is high and WIN has not fallen, so neither the latch reset nor any later disturbance of the regenerated latch reaches Y} -100 1700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MRIn L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l69 lab=RST}
 C {lab_pin.sym} -20 1040 0 0 {name=l70 lab=RSTN}

@@ -27,3 +27,12 @@ Rt0 t0_s t0 1k
 xdut vdd 0 vref clk rstn t5 t4 t3 t2 t1 t0 e1 e2 e3 e4 pm bs madrona
 * the decimator's input and routing
 Cbs bs 0 50f
+* Time-step control, not circuitry: four unconnected bench sources whose edges put breakpoints every
+* 1 ns from 2 to 17 ns after each CLK fall, where LAT rises and the comparator decides. After a
+* breakpoint ngspice keeps its steps under a tenth of the gap to the next one. Gear integration with
+* longer steps holds a balanced latch at its metastable point (a numerical artifact that device noise
+* never allows), so a small input could leave Y undecided.
+Vbk1 bk1 0 PULSE(0 1 10.502u 1n 1n 1n 1u)
+Vbk2 bk2 0 PULSE(0 1 10.506u 1n 1n 1n 1u)
+Vbk3 bk3 0 PULSE(0 1 10.510u 1n 1n 1n 1u)
+Vbk4 bk4 0 PULSE(0 1 10.514u 1n 1n 1n 1u)
