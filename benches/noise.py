@@ -9,7 +9,7 @@ power in band. Contributions (differential):
   electrodes  E1..E4 at the end of P1, each on its 3.5 pF (2 pF sensor + 1 pF pad + 0.5 pF frame)
   autozero    the voltage that Ch holds at the end of P1, (GA - SA) - (GB - SB), delivered through the
               capacitance C_SA on the summing node in P2 (review R2)
-  integrate   the voltage across Cint1 at the end of P2, (SA - OUT1N) - (SB - OUT1P), on 10 pF
+  integrate   the voltage across Cint1 at the end of P2, (SA - CA) - (SB - CB), on 10 pF
   feedback    Cfb1's plates TA, FA, TB, FB at the end of P1, on 0.25 pF each
 F_LO = 10 kHz: below it the autozero's correlated double sampling (|2 sin(pi f / fs)| < 0.063) removes
 the OTA's flicker noise, which a stationary .noise would count in full. integ2's noise is shaped by the
@@ -35,7 +35,7 @@ BAND = math.sqrt(2 * BW / FS)
 PARTS = {
     "e1": ("p1", "v(e1)", C_E), "e2": ("p1", "v(e2)", C_E), "e3": ("p1", "v(e3)", C_E), "e4": ("p1", "v(e4)", C_E),
     "autozero": ("p1", "v(ga)-v(sa)-v(gb)+v(sb)", C_SA),
-    "integrate": ("p2", "v(sa)-v(n1n)-v(sb)+v(n1p)", C_INT1),
+    "integrate": ("p2", "v(sa)-v(xint1.ca)-v(sb)+v(xint1.cb)", C_INT1),
     "fb_ta": ("p1", "v(xint1.ta)", C_FB), "fb_tb": ("p1", "v(xint1.tb)", C_FB),
     "fb_fa": ("p1", "v(xint1.fa)", C_FB), "fb_fb": ("p1", "v(xint1.fb)", C_FB),
 }
@@ -44,6 +44,8 @@ PARTS = {
 def deck(netlist_text, op, vdd, vref, name):
     state, expr, _ = PARTS[name]
     net = statebench.network(netlist_text, state, op, vdd, vref, "ota1", False)
+    # .noise needs an input source with an AC value; the input-referred figure is not used
+    net = net.replace(f"Vref vref_s 0 {vref}", f"Vref vref_s 0 DC {vref} AC 1")
     return "\n".join([
         f"* noise estimate: {name}, state {state}",
         f".include {modrun.env('SIGNOFF_HEADER')}",
@@ -54,7 +56,7 @@ def deck(netlist_text, op, vdd, vref, name):
         f"Eprb prb 0 vol='{expr}'",
         ".control",
         "set num_threads=1",
-        f"noise v(prb) vref_s dec 20 {F_LO:g} 10g",
+        f"noise v(prb) vref dec 20 {F_LO:g} 10g",
         "print onoise_total",
         ".endc",
         ".end",

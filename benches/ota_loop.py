@@ -3,9 +3,11 @@
     python3 benches/ota_loop.py ota1|ota2
 
 The network is frozen in its P1 and P2 states (benches/statebench.py: operating point from a settled
-clocked transient of the whole modulator). The loop is broken at the OTA's outputs by Middlebrook's
-double injection (a series voltage source and a shunt current source on each output, DM: +-1/2,
-CM: +1/2 both); T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v_ota/v_network and Ti = i_ota/i_network.
+clocked transient of the whole modulator). Each loop is broken by Middlebrook's double injection (a
+series voltage source and a shunt current source): the differential loop at the OTA's outputs (+-1/2 on
+each), the common-mode feedback loop at the fold sinks' gates inside the OTA (it closes within the cell,
+through its SC CMFB capacitors); T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v_return/v_driven and
+Ti = i_return/i_driven.
 Prints pm_deg (worse DM phase margin of the two states), cm_pm_deg (worse CM), and for ota1 gain_db,
 the OTA's own DC gain: |T| at 1 Hz in the P1 state, where the autozero closes the OTA with beta = 1.
 (For ota2 gain_db is |T| at 1 Hz in its integrating P1 state, with its capacitive feedback.)
@@ -23,29 +25,34 @@ from meas import core  # noqa: E402
 
 def ac_deck(netlist_text, state, op, vdd, vref, which, mode, tag):
     k = which[-1]
-    net = statebench.network(netlist_text, state, op, vdd, vref, which, True)
-    s = -1 if mode == "dm" else 1
-    combine = "-" if mode == "dm" else "+"
+    cm = mode == "cm"
+    net = statebench.network(netlist_text, state, op, vdd, vref, which, True, cm)
+    if cm:  # the CMFB loop, opened at the fold sinks' gates inside the OTA
+        params = "avc=1 aic=0"
+        vo, vn, io = f"v(x{which}.cmfb)", f"v(x{which}.cmfbg)", f"i(v.x{which}.vzc)"
+        swap = ["alterparam avc=0", "alterparam aic=1"]
+    else:  # the differential loop, opened at the OTA's outputs
+        params = "avp=0.5 avn=-0.5 aip=0 ain=0"
+        vo, vn, io = f"v(o{k}p) - v(o{k}n)", f"v(n{k}p) - v(n{k}n)", "i(vzp) - i(vzn)"
+        swap = ["alterparam avp=0", "alterparam avn=0", "alterparam aip=0.5", "alterparam ain=-0.5"]
     return "\n".join([
         f"* {which} loop gain, {mode}, state {state}",
         f".include {modrun.env('SIGNOFF_HEADER')}",
         f".include {modrun.env('SIGNOFF_NETLIST')}",
         f".include {modrun.ROOT}/benches/lib/sensor.spice",
-        f".param vdd={vdd} vref={vref} avp=0.5 avn={0.5 * s} aip=0 ain=0",
+        f".param vdd={vdd} vref={vref} avp=0 avn=0 aip=0 ain=0 avc=0 aic=0",
+        f".param {params}",
         net,
         ".control",
         "set num_threads=1",
         "ac dec 20 1 10e9",
-        f"let vo = v(o{k}p) {combine} v(o{k}n)",
-        f"let vn = v(n{k}p) {combine} v(n{k}n)",
+        f"let vo = {vo}",
+        f"let vn = {vn}",
         "let tv = -vo/vn",
-        "alterparam avp=0",
-        "alterparam avn=0",
-        "alterparam aip=0.5",
-        f"alterparam ain={0.5 * s}",
+        *swap,
         "reset",
         "ac dec 20 1 10e9",
-        f"let io = i(vzp) {combine} i(vzn)",
+        f"let io = {io}",
         "let ti = io/(1 - io)",
         "let tvv = ac1.tv",
         "let t = (tvv*ti - 1)/(tvv + ti + 2)",

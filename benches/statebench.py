@@ -3,11 +3,13 @@
 The switched-capacitor network has nodes that touch only capacitors (summing nodes, the OTA gates behind
 Ch, the held Cint1 plates, the SC common-mode feedback node). Their operating point comes from a settled
 clocked transient of the whole modulator (read at the end of P1 and of P2), and each is held there by a
-bench-only 1e14-ohm resistor, whose corner (below 1 mHz with the picofarads on these nodes) lies far
-below the 1 Hz where the sweeps start. Where a node is the input of an OTA whose feedback is only
-capacitive in that state, the bench resistor runs from the OTA's output instead, so the OTA finds its own
-DC point (as the autozero does); the SC common-mode feedback is copied at DC the same way, by a resistor
-from the outputs' mean shifted by the transient's cmfb-to-output-mean difference. The phases are held at
+bench-only 1e15 H inductor to a source at that value: a short at DC, whatever the gate leakage (a
+1e14-ohm resistor was tried first and gate leakage moved its node by volts), and a resonance near
+1 mHz with the picofarads on these nodes, far below the 1 Hz where the sweeps start. Where a node is the
+input of an OTA whose feedback is only capacitive in that state, the inductor runs from the OTA's output
+instead, so the OTA finds its own DC point (as the autozero does); the SC common-mode feedback is copied
+at DC the same way, by an inductor from the outputs' mean (a bench voltage-controlled source, no load)
+shifted by the transient's cmfb-to-output-mean difference. The phases are held at
 DC levels of the state; everything else is the real circuit: bias and vcm blocks, integ1, trim, integ2,
 the OTAs, the comparator's inputs, and the bench sensor with its pads.
 """
@@ -17,7 +19,7 @@ import re
 import modrun
 
 STATE_TIMES = {"p1": 45.45e-6, "p2": 45.95e-6}  # late in P1 (CLK high 45..45.5 us) and late in P2
-HOLD = "1e14"
+HOLD = "1e15"  # henry
 
 
 def phase_levels(state, vdd):
@@ -67,24 +69,33 @@ def subckt(netlist_text, name):
     return m.group(0)
 
 
-def ota_copy(netlist_text, new_name, shift):
-    """The ota cell renamed, with its SC CMFB node copied at DC (bench-only, 1e14 ohm)."""
+def ota_copy(netlist_text, new_name, shift, cm_break=False):
+    """The ota cell renamed, with its SC CMFB node copied at DC (bench-only, 1e15 H).
+
+    cm_break: also open the common-mode feedback loop at the fold sinks' gates for Middlebrook's
+    injection (Vzc from the gates 'cmfbg' to the sensing node 'cmfb', Izc into the gates; AC
+    amplitudes from .params avc and aic).
+    """
     body = subckt(netlist_text, "ota")
-    if not re.search(r"(?m)^\S+ cmfb ", body) and " cmfb " not in body:
-        raise modrun.RunError("the ota cell has no net 'cmfb' to hold")
+    gate = re.compile(r"(?im)^(X\S+ \S+ )cmfb( \S+ \S+ sky130_fd_pr__nfet)")
+    if not gate.search(body):
+        raise modrun.RunError("the ota cell has no NMOS with its gate on net 'cmfb' to hold")
     body = re.sub(r"(?i)^\.subckt ota\b", f".subckt {new_name}", body, count=1)
     hold = (f"* bench-only DC copy of the SC CMFB: cmfb follows the outputs' mean + {shift:.6g} V\n"
-            f"Rbm1 OUTP bmid {HOLD}\nRbm2 OUTN bmid {HOLD}\nVbsh bsh bmid {shift:.9g}\nRbcm cmfb bsh {HOLD}\n")
+            f"Ebm bmid 0 vol='(v(OUTP)+v(OUTN))/2'\nVbsh bsh bmid {shift:.9g}\nLbcm cmfb bsh {HOLD}\n")
+    if cm_break:
+        body = gate.sub(r"\1cmfbg\2", body)
+        hold += "* bench-only Middlebrook injection in the CMFB loop\nVzc cmfbg cmfb DC 0 AC {avc}\nIzc 0 cmfbg DC 0 AC {aic}\n"
     return re.sub(r"(?im)^\.ends.*$", hold + ".ends", body, count=1)
 
 
 def integ1_copy(netlist_text, new_name, holds):
-    """The integ1 cell renamed, with internal capacitor-only nets held (bench-only, 1e14 ohm): {net: volts}."""
+    """The integ1 cell renamed, with internal capacitor-only nets held (bench-only, 1e15 H): {net: volts}."""
     body = subckt(netlist_text, "integ1")
     body = re.sub(r"(?i)^\.subckt integ1\b", f".subckt {new_name}", body, count=1)
     lines = [f"* bench-only holds of capacitor-only nets at the transient's values"]
     for k, (net, v) in enumerate(holds.items()):
-        lines += [f"Rbh{k} {net} bh{k} {HOLD}", f"Vbh{k} bh{k} 0 {v:.9g}"]
+        lines += [f"Lbh{k} {net} bh{k} {HOLD}", f"Vbh{k} bh{k} 0 {v:.9g}"]
     return re.sub(r"(?im)^\.ends.*$", "\n".join(lines) + "\n.ends", body, count=1)
 
 
@@ -92,16 +103,18 @@ OP_NODES = ["xdut.sa", "xdut.sb", "xdut.xint1.ca", "xdut.xint1.cb", "xdut.xota1.
             "xdut.out1n", "xdut.xota2.cmfb", "xdut.out2p", "xdut.out2n"]
 
 
-def network(netlist_text, state, op, vdd, vref, brk, inject):
+def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False):
     """Deck body of the frozen network in `state` ('p1' or 'p2').
 
     brk: 'ota1' or 'ota2', the OTA whose outputs carry the Middlebrook injection sources Vzp/Vzn and
     Izp/Izn (AC amplitudes from .params avp avn aip ain); inject=False leaves them at 0 (for .noise).
+    cm=True opens that OTA's common-mode feedback loop instead (ota_copy's cm_break).
     """
     v = op[state]
     sh1 = v["xdut.xota1.cmfb"] - (v["xdut.out1p"] + v["xdut.out1n"]) / 2
     sh2 = v["xdut.xota2.cmfb"] - (v["xdut.out2p"] + v["xdut.out2n"]) / 2
-    out = [ota_copy(netlist_text, "ota_h1", sh1), ota_copy(netlist_text, "ota_h2", sh2)]
+    out = [ota_copy(netlist_text, "ota_h1", sh1, cm and brk == "ota1"),
+           ota_copy(netlist_text, "ota_h2", sh2, cm and brk == "ota2")]
     i1 = {"CA": v["xdut.xint1.ca"], "CB": v["xdut.xint1.cb"]} if state == "p1" else {}
     out.append(integ1_copy(netlist_text, "integ1_h", i1))
     out += [f"Vdd vdd 0 {vdd}", f"Vref vref_s 0 {vref}", "Rref vref_s vref 5", "Cref vref 0 100n",
@@ -123,17 +136,17 @@ def network(netlist_text, state, op, vdd, vref, brk, inject):
         "Cbs bs 0 50f",
     ]
     for k in (1, 2):
-        if brk == f"ota{k}":
+        if brk == f"ota{k}" and not cm:
             amp = ("{avp}", "{avn}", "{aip}", "{ain}") if inject else ("0", "0", "0", "0")
             out += [f"Vzp n{k}p o{k}p DC 0 AC {amp[0]}", f"Vzn n{k}n o{k}n DC 0 AC {amp[1]}",
                     f"Izp 0 n{k}p DC 0 AC {amp[2]}", f"Izn 0 n{k}n DC 0 AC {amp[3]}"]
         else:
             out += [f"Vzp{k} n{k}p o{k}p 0", f"Vzn{k} n{k}n o{k}n 0"]
-    out.append("* bench-only DC paths (1e14 ohm): OTA2's capacitive feedback copied at DC")
-    out += [f"Rbx1 xa n2p {HOLD}", f"Rbx2 xb n2n {HOLD}"]
+    out.append("* bench-only DC paths (1e15 H): OTA2's capacitive feedback copied at DC")
+    out += [f"Lbx1 xa n2p {HOLD}", f"Lbx2 xb n2n {HOLD}"]
     if state == "p2":
         out.append("* P2: summing nodes held at the transient's values; OTA1's gates fed back at DC as in autozero")
-        out += [f"Rbs1 sa bsa {HOLD}", f"Vbs1 bsa 0 {v['xdut.sa']:.9g}",
-                f"Rbs2 sb bsb {HOLD}", f"Vbs2 bsb 0 {v['xdut.sb']:.9g}",
-                f"Rbg1 ga n1n {HOLD}", f"Rbg2 gb n1p {HOLD}"]
+        out += [f"Lbs1 sa bsa {HOLD}", f"Vbs1 bsa 0 {v['xdut.sa']:.9g}",
+                f"Lbs2 sb bsb {HOLD}", f"Vbs2 bsb 0 {v['xdut.sb']:.9g}",
+                f"Lbg1 ga n1n {HOLD}", f"Lbg2 gb n1p {HOLD}"]
     return "\n".join(out)

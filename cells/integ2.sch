@@ -273,51 +273,58 @@ C {lab_pin.sym} 2120 1450 0 1 {name=l169 lab=TB}
 C {lab_pin.sym} 2080 1420 0 0 {name=l170 lab=S1NB}
 C {lab_pin.sym} 2120 1390 0 1 {name=l171 lab=XB}
 C {lab_pin.sym} 2120 1420 0 1 {name=l172 lab=VDD}
-C {capa.sym} 0 1680 0 0 {name=CWXA m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1650 0 1 {name=l173 lab=XA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1680 0 0 {name=CCA model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1650 0 1 {name=l173 lab=OUTP}
 C {lab_pin.sym} 0 1710 0 1 {name=l174 lab=VSS}
-T {wire load estimate} -60 1728 0 0 0.18 0.18 {}
-C {capa.sym} 420 1680 0 0 {name=CWXB m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 1650 0 1 {name=l175 lab=XB}
+T {OTA2 load/compensation 2 pF: phase margin in P2, where OTA2 drives only Cint2 and the comparator} -60 1728 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1680 0 0 {name=CCB model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1650 0 1 {name=l175 lab=OUTN}
 C {lab_pin.sym} 420 1710 0 1 {name=l176 lab=VSS}
-T {wire load estimate} 360 1728 0 0 0.18 0.18 {}
-C {capa.sym} 840 1680 0 0 {name=CWLA m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 1650 0 1 {name=l177 lab=LA}
+C {capa.sym} 840 1680 0 0 {name=CWXA m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 840 1650 0 1 {name=l177 lab=XA}
 C {lab_pin.sym} 840 1710 0 1 {name=l178 lab=VSS}
 T {wire load estimate} 780 1728 0 0 0.18 0.18 {}
-C {capa.sym} 1260 1680 0 0 {name=CWLB m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 1650 0 1 {name=l179 lab=LB}
+C {capa.sym} 1260 1680 0 0 {name=CWXB m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1260 1650 0 1 {name=l179 lab=XB}
 C {lab_pin.sym} 1260 1710 0 1 {name=l180 lab=VSS}
 T {wire load estimate} 1200 1728 0 0 0.18 0.18 {}
-C {capa.sym} 1680 1680 0 0 {name=CWRA m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 1650 0 1 {name=l181 lab=RA}
+C {capa.sym} 1680 1680 0 0 {name=CWLA m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1680 1650 0 1 {name=l181 lab=LA}
 C {lab_pin.sym} 1680 1710 0 1 {name=l182 lab=VSS}
 T {wire load estimate} 1620 1728 0 0 0.18 0.18 {}
-C {capa.sym} 2100 1680 0 0 {name=CWRB m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1650 0 1 {name=l183 lab=RB}
+C {capa.sym} 2100 1680 0 0 {name=CWLB m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1650 0 1 {name=l183 lab=LB}
 C {lab_pin.sym} 2100 1710 0 1 {name=l184 lab=VSS}
 T {wire load estimate} 2040 1728 0 0 0.18 0.18 {}
-C {capa.sym} 0 1940 0 0 {name=CWTA m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1910 0 1 {name=l185 lab=TA}
+C {capa.sym} 0 1940 0 0 {name=CWRA m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1910 0 1 {name=l185 lab=RA}
 C {lab_pin.sym} 0 1970 0 1 {name=l186 lab=VSS}
 T {wire load estimate} -60 1988 0 0 0.18 0.18 {}
-C {capa.sym} 420 1940 0 0 {name=CWTB m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 1910 0 1 {name=l187 lab=TB}
+C {capa.sym} 420 1940 0 0 {name=CWRB m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 420 1910 0 1 {name=l187 lab=RB}
 C {lab_pin.sym} 420 1970 0 1 {name=l188 lab=VSS}
 T {wire load estimate} 360 1988 0 0 0.18 0.18 {}
-C {capa.sym} 840 1940 0 0 {name=CWFA m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 1910 0 1 {name=l189 lab=FA}
+C {capa.sym} 840 1940 0 0 {name=CWTA m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 840 1910 0 1 {name=l189 lab=TA}
 C {lab_pin.sym} 840 1970 0 1 {name=l190 lab=VSS}
 T {wire load estimate} 780 1988 0 0 0.18 0.18 {}
-C {capa.sym} 1260 1940 0 0 {name=CWFB m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 1910 0 1 {name=l191 lab=FB}
+C {capa.sym} 1260 1940 0 0 {name=CWTB m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1260 1910 0 1 {name=l191 lab=TB}
 C {lab_pin.sym} 1260 1970 0 1 {name=l192 lab=VSS}
 T {wire load estimate} 1200 1988 0 0 0.18 0.18 {}
-C {capa.sym} 1680 1940 0 0 {name=CWOUTP m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 1910 0 1 {name=l193 lab=OUTP}
+C {capa.sym} 1680 1940 0 0 {name=CWFA m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1680 1910 0 1 {name=l193 lab=FA}
 C {lab_pin.sym} 1680 1970 0 1 {name=l194 lab=VSS}
 T {wire load estimate} 1620 1988 0 0 0.18 0.18 {}
-C {capa.sym} 2100 1940 0 0 {name=CWOUTN m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1910 0 1 {name=l195 lab=OUTN}
+C {capa.sym} 2100 1940 0 0 {name=CWFB m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1910 0 1 {name=l195 lab=FB}
 C {lab_pin.sym} 2100 1970 0 1 {name=l196 lab=VSS}
 T {wire load estimate} 2040 1988 0 0 0.18 0.18 {}
+C {capa.sym} 0 2200 0 0 {name=CWOUTP m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2170 0 1 {name=l197 lab=OUTP}
+C {lab_pin.sym} 0 2230 0 1 {name=l198 lab=VSS}
+T {wire load estimate} -60 2248 0 0 0.18 0.18 {}
+C {capa.sym} 420 2200 0 0 {name=CWOUTN m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 420 2170 0 1 {name=l199 lab=OUTN}
+C {lab_pin.sym} 420 2230 0 1 {name=l200 lab=VSS}
+T {wire load estimate} 360 2248 0 0 0.18 0.18 {}
