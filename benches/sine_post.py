@@ -1,9 +1,10 @@
 """Post of bench `sine`: tracking error of a 500 Hz, 0.25 pF sine, and the supply current.
 
-The bitstream (2600 bits) is filtered by sinc3 and decimated by 125 (8 kHz words, as the decimator
-does), the first 3 words (filter fill) are dropped, and a 500 Hz sine is fitted by least squares:
+The bitstream (1200 bits) is filtered by sinc3 and decimated by 25 (40 kHz words), words that reach
+back before bit 100 are dropped (reset settling and filter fill), and a 500 Hz sine is fitted by least
+squares over the remaining half period (the input runs from -0.99 to +0.99 of its amplitude there):
 error_pct = rms residual in % of FS (0.5 pF); amp_pf = fitted amplitude. idd_ua = mean current from
-VDD from reset release to the end. Peak v1 and v2 a side are printed as well.
+VDD from 20 us to the end. Peak v1 and v2 a side are printed as well.
 """
 import os
 import sys
@@ -14,10 +15,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas import MeasError, core, modulator  # noqa: E402
 
-NBITS = 2600
-R = 125
+NBITS = 1200
+R = 25
 FREQ = 500.0
-T0 = 14.5e-6
+FIRST_BIT = 100
 
 
 def main():
@@ -25,12 +26,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     bits = modulator.read_stream(os.path.join(folder, "sine_bs.dat"), vdd, NBITS)
     words = core.sinc3_decimate(bits, R) * core.FS_PF  # pF of dC
-    # word k ends at bit (k + 3) R - 1, read at T_FIRST + that many periods; the filter's centre lags
-    # its end by (3R - 3) / 2 bits
+    # word k ends at bit (k + 3) R - 1 and starts 3R - 3 bits earlier; its centre is read at
+    # T_FIRST plus that many periods
     k = np.arange(words.size)
-    t_end = modulator.T_FIRST + ((k + 3) * R - 1) * modulator.PERIOD
-    t_mid = t_end - (3 * R - 3) / 2 * modulator.PERIOD - T0
-    keep = slice(3, None)
+    last = (k + 3) * R - 1
+    t_mid = modulator.T_FIRST + (last - (3 * R - 3) / 2) * modulator.PERIOD
+    keep = last - (3 * R - 3) >= FIRST_BIT
     off, amp, ph, res = core.sine_fit(t_mid[keep], words[keep], FREQ)
     print(f"amp_pf = {amp:.5f}")
     print(f"offset_pf = {off:.5f}")

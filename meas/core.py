@@ -107,15 +107,16 @@ def static_line(x_pf, y_pf, fs_pf=FS_PF):
 def sine_fit(t, y, freq):
     """Least-squares fit y ~ a + b sin(2 pi f t) + c cos(2 pi f t).
 
-    Returns (offset, amplitude, phase_rad, rms_residual). At least one whole period is required.
+    Returns (offset, amplitude, phase_rad, rms_residual). At least half a period is required (with a
+    known frequency the three terms stay apart over half a period).
     """
     t = _finite("t", t)
     y = _finite("y", y)
     if t.shape != y.shape or t.size < 8:
         raise MeasError("sine fit needs at least 8 samples of equal length")
     span = t[-1] - t[0] + float(np.median(np.diff(t)))  # N samples cover N sample intervals
-    if freq <= 0 or span * freq < 1.0 - 1e-9:
-        raise MeasError("sine fit needs at least one whole period")
+    if freq <= 0 or span * freq < 0.5 - 1e-9:
+        raise MeasError("sine fit needs at least half a period")
     w = 2 * math.pi * freq
     a = np.column_stack([np.ones_like(t), np.sin(w * t), np.cos(w * t)])
     coef, *_ = np.linalg.lstsq(a, y, rcond=None)

@@ -68,7 +68,13 @@ def test_sine_fit_known_amplitude_and_residual():
     with pytest.raises(MeasError):
         core.sine_fit(t[:4], y[:4], 500)
     with pytest.raises(MeasError):
-        core.sine_fit(t[:10], y[:10], 500)  # less than one period
+        core.sine_fit(t[:7], y[:7], 500)  # less than half a period
+    # half a period, from -A to +A, still gives the known amplitude and residual
+    th = np.arange(-0.5e-3, 0.5e-3, 1 / 40000)
+    yh = 0.25 * np.sin(2 * np.pi * 500 * th) + 0.01 * np.where(np.arange(th.size) % 2, 1, -1)
+    off, amp, ph, res = core.sine_fit(th, yh, 500)
+    assert amp == pytest.approx(0.25, rel=5e-3)
+    assert res == pytest.approx(0.01, rel=5e-2)
 
 
 def _one_pole_two_pole(a0=1000.0, p1=1e3, p2=1e6):
