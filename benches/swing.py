@@ -1,0 +1,35 @@
+"""Bench `swing`: peak v1 and v2 a side with the input at +0.4 pF (0.8 of full scale), trim code 0.
+
+The second review's case 3: the loop equations at x = 0.8 settle into a 20-cycle orbit with v2 peaking
+at 9.1 units (0.273 V a side with the first-cut capacitors). With Cint1 = 10 pF, Cint2 = Cs2 = 4 pF a unit
+is 30 mV differential, so v2 should stay near 0.14 V a side. Runs 140 bits; peaks are taken from bit 20
+on (v1 from the Cint1 output plates, v2 from OTA2's outputs), half the differential swing.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import modrun  # noqa: E402
+from meas import core, modulator  # noqa: E402
+
+NBITS = 140
+DC_PF = 0.4
+SAVES = ("v(bs)", "v(xdut.xint1.ca)", "v(xdut.xint1.cb)", "v(xdut.out2p)", "v(xdut.out2n)")
+
+
+def main():
+    folder = modrun.env("SIGNOFF_DIR")
+    vdd = float(modrun.env("SIGNOFF_VDD"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    modrun.run(folder, "swing", modrun.deck("swing", DC_PF, 0, NBITS, vdd, vref, saves=SAVES))
+    bits = modulator.read_stream(os.path.join(folder, "swing_bs.dat"), vdd, NBITS)
+    t, (ca, cb, o2p, o2n) = core.read_wrdata(os.path.join(folder, "swing_nodes.dat"), 4)
+    sel = t > modulator.T_FIRST + modulator.SETTLE_BITS * modulator.PERIOD
+    print(f"density = {bits[modulator.SETTLE_BITS:].mean():.4f}")
+    print(f"v1_peak_side_v = {max(abs(ca[sel] - cb[sel])) / 2:.4f}")
+    print(f"v2_peak_side_v = {max(abs(o2p[sel] - o2n[sel])) / 2:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(modrun.main_guard(main))

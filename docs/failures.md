@@ -65,3 +65,46 @@ Each failure met while designing, with its cause and its fix. Newest last.
   Cause: a smaller refresh-to-sense ratio. Fix: reverted.
 
 ## whole modulator
+- **Feedback steering drawn with the wrong sign (integ1 and integ2, first draft).** Cause: a feedback
+  capacitor whose far plate swings (VREF -> VCM) with its near plate on the summing node moves charge
+  of the opposite sign to an electrode, whose near plate swings. Fix: found by charge bookkeeping before
+  the first simulation; y = 1 now puts Cfb1a on SA and Cfb1b on SB (integ1) and Cfb2b on XA, Cfb2a on
+  XB (integ2). The loop equations fitted cycle by cycle to a 60 us transistor run at tt (dC = +0.25 pF)
+  give a1 = 0.9993 (29.98 mV a unit), a2 = 0.9993 and b2 = 0.9997 units
+  with the expected signs (the run after the comparator fixes below).
+- **v2 grew to the rails (+-0.6 V a side) and v1 to 8 units in the first whole-modulator runs.** Cause:
+  the loop behaved as if b2 had the wrong sign in some cycles: integ2 used the opposite of the decision
+  that integ1 used. Found by fitting the loop equations cycle by cycle to the transient. Three causes
+  in the comparator and the simulation:
+  1. The SR latch was set through plain inverters from the latch outputs, so the latch's own reset
+     (LAT falling) could pulse the losing side and flip Y at the start of P1. Fix: RN and SN are NANDs
+     with LAT (and a window, below).
+  2. With time steps of nanoseconds, gear integration held a balanced StrongARM latch at its metastable
+     point (a small input never resolved, Y stayed as it was): a numerical artifact that device noise
+     never allows. Fix: the whole-modulator benches put breakpoints every 1 ns from 2 to 17 ns after each
+     CLK fall, which keeps steps under 0.1 ns where the comparator decides.
+  3. At reltol 1e-3 the regenerated latch occasionally flipped in a single step during its long hold
+     (through P2), with nothing driving it (it did not at reltol 1e-4, 3x slower). Fix: the decisions
+     reach the SR latch only in a window of ~5 ns after LAT rises (RN = NAND3(OA, LAT, WIN)), which also
+     keeps later kickback or supply disturbance of the latch away from Y. After the three fixes the loop
+     equations hold cycle by cycle (largest misfit 0.2 mV).
+- **The whole modulator simulated at 3 to 5 s per microsecond.** Cause: ~600 BSIM4 devices evaluated at
+  ~300 time points a cycle with gear integration and the default sparse solver. Fix: trapezoidal
+  integration, KLU and device bypass (same bit pattern as without bypass on a 30 us check): ~1.3 s/us
+  on an idle core, ~2 s/us with all cores busy.
+- **A sine sensor built from ddt() stopped the transient (time step too small) at the first clock
+  edge.** Cause: ngspice's ddt in a behavioural source does not follow the engine's own integration.
+  Fix: the varying part of each sensor capacitor is a voltage source driving k(t) v across a reference
+  capacitor, whose current a controlled source copies between electrode and mass.
+- **OTA2's loops had 52 deg (differential) and 46 deg (common-mode) of phase margin in P2.** Cause: in
+  P2 OTA2 only holds its state through Cint2 (feedback ~0.77) with ~1 pF of load. Fix: 2 pF MIM on each
+  OTA2 output: 67 deg and 68 deg at tt.
+- **Loop-gain benches read |T| of 0.2 at 1 Hz.** Cause: the bench-only 1e14-ohm resistors that held the
+  capacitor-only nodes carried the large input pair's gate leakage, which moved the OTA's outputs to
+  0.03 V. Fix: 1e15 H inductors to the held values (a short at DC, a resonance near 1 mHz).
+- **The common-mode loop gain read 0.01.** Cause: the injection sat at the OTA's output pins, but the
+  SC CMFB closes inside the cell. Fix: the CM loop is opened at the fold sinks' gates in a bench copy of
+  the cell.
+- **The noise estimate read 152 aF at tt.** Cause: the probe took the voltage from the summing node to
+  the OTA output, which includes the thermal noise of Cint1's output switch, not a charge on Cint1. Fix:
+  the probe reads across Cint1 itself (SA - CA): 80 aF at tt.
