@@ -27,7 +27,31 @@ dC = (2 mean(BS) - 1) x 0.5 pF.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the **schematic** (the leaf cells from xschem with junction areas and
+estimated wire loads; no layout is drawn yet) and names the run that made it: `signoff sim
+signoff/madrona.toml BENCH --corner C` in this tree on 2026-12-21, the same benches that `signoff run`
+judges. The noise figure is an **estimate** from .noise of each clock phase (ngspice has no periodic
+noise analysis). No figure here comes from the model, which is not built yet. The whole table at every
+corner is `build/signoff/madrona/spec/table.md` after a `signoff run`.
+
+| row (limit) | figure | corner | run |
+|---|---|---|---|
+| gain (0.8..1.2) | 1.0004 | tt | `static` |
+| linearity (<= 0.5 % FS) | 0.006 % FS (means -0.25006, 0.00000, +0.25012 pF) | tt | `static` |
+| first OTA DC gain (>= 66 dB) | 75.7 dB / 75.7 dB | tt / ff_cold | `ota1` |
+| first integrator loop phase margin (>= 60 deg) | 86.6 / 82.8 deg | tt / ff_cold | `ota1` |
+| first OTA CMFB phase margin (>= 60 deg) | 83.4 / 80.1 deg | tt / ff_cold | `ota1` |
+| second integrator loop phase margin (>= 60 deg) | 67.2 / 67.9 / 66.9 / 65.2 deg | tt / ss_hot / ss_cold / ff_cold | `ota2` |
+| second OTA CMFB phase margin (>= 60 deg) | 67.6 / 67.7 / 68.9 / 67.5 deg | tt / ss_hot / ss_cold / ff_cold | `ota2` |
+| input-referred noise, 2 kHz (<= 100 aF, estimate) | 80.4 / 85.8 / 63.2 aF | tt / ss_hot / ss_cold | `noise` |
+| residual offset, +0.21 pF held code (+-15 fF) | +0.85 fF (code 21) / -6.8 fF (18) / -6.6 fF (18) | tt / ss_hot / ss_cold | `trim` in `signoff run` |
+| vcm buffer phase margin (>= 60 deg) | 90.0 deg | tt | `vcm` |
+| bias start-up after 10 us / 2 ms ramps (<= 20 us) | 0 us / 0 us, live match 0.0007 % | tt | `startup` |
+| peak v1, v2 a side at +0.4 pF (own rows, <= 0.15 V) | 0.042, 0.131 / 0.033, 0.058 / 0.039, 0.086 / 0.038, 0.122 V | tt / ss_hot / ss_cold / ff_cold | `swing` |
+
+Not in this table yet: the sine tracking error and supply current (`sine`), the offset over 20
+mismatch samples (`offset`), and the static rows at the other corners; CI's `signoff run` prints
+them all. The rows that judge the model or the decimator are open (`signoff/pending`).
 
 ## Set-up and the two commands
 
