@@ -1,10 +1,8 @@
-"""Reading the whole modulator's transient: bitstream, static mean, peaks of v1 and v2, supply current.
+"""Reading the whole modulator's transient: the bitstream and its static mean.
 
 The bench (benches/lib/chip_bench.spice) starts CLK at 10 us and releases RSTN at 14.5 us; bit k is
 read at T_FIRST + k * PERIOD, late in P2, after the comparator has decided.
 """
-import numpy as np
-
 from . import MeasError
 from .core import bits_from_wave, mean_to_pf, read_wrdata, sinc2_mean
 
@@ -31,12 +29,3 @@ def static_reading(bits):
         raise MeasError(f"{len(bits)} bits: fewer than {SETTLE_BITS} settling bits plus the window")
     m = sinc2_mean(bits, WINDOW_N)
     return m, mean_to_pf(m)
-
-
-def peaks(path, nvec, t_from):
-    """Largest |v - 0.6 V| of each of nvec node voltages (wrdata file) after t_from."""
-    t, vs = read_wrdata(path, nvec)
-    sel = t >= t_from
-    if not np.any(sel):
-        raise MeasError(f"{path}: nothing after {t_from} s")
-    return [float(np.max(np.abs(v[sel] - 0.6))) for v in vs]

@@ -28,30 +28,37 @@ dC = (2 mean(BS) - 1) x 0.5 pF.
 ## Results
 
 Every figure below is on the **schematic** (the leaf cells from xschem with junction areas and
-estimated wire loads; no layout is drawn yet) and names the run that made it: `signoff sim
-signoff/madrona.toml BENCH --corner C` in this tree on 2026-12-21, the same benches that `signoff run`
-judges. The noise figure is an **estimate** from .noise of each clock phase (ngspice has no periodic
-noise analysis). No figure here comes from the model, which is not built yet. The whole table at every
-corner is `build/signoff/madrona/spec/table.md` after a `signoff run`.
+estimated wire loads; no layout is drawn yet), from the whole `signoff run` of `.ci/run` in a fresh clone
+on 2026-12-21 (the commit before this table), unless the row says otherwise. The noise figure is an
+**estimate** from .noise of each clock phase (ngspice has no periodic noise analysis). No figure here
+comes from the model, which is not built yet. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C,
+res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 
-| row (limit) | figure | corner | run |
-|---|---|---|---|
-| gain (0.8..1.2) | 1.0004 | tt | `static` |
-| linearity (<= 0.5 % FS) | 0.006 % FS (means -0.25006, 0.00000, +0.25012 pF) | tt | `static` |
-| first OTA DC gain (>= 66 dB) | 75.7 dB / 75.7 dB | tt / ff_cold | `ota1` |
-| first integrator loop phase margin (>= 60 deg) | 86.6 / 82.8 deg | tt / ff_cold | `ota1` |
-| first OTA CMFB phase margin (>= 60 deg) | 83.4 / 80.1 deg | tt / ff_cold | `ota1` |
-| second integrator loop phase margin (>= 60 deg) | 67.2 / 67.9 / 66.9 / 65.2 deg | tt / ss_hot / ss_cold / ff_cold | `ota2` |
-| second OTA CMFB phase margin (>= 60 deg) | 67.6 / 67.7 / 68.9 / 67.5 deg | tt / ss_hot / ss_cold / ff_cold | `ota2` |
-| input-referred noise, 2 kHz (<= 100 aF, estimate) | 80.4 / 85.8 / 63.2 aF | tt / ss_hot / ss_cold | `noise` |
-| residual offset, +0.21 pF held code (+-15 fF) | +0.85 fF (code 21) / -6.8 fF (18) / -6.6 fF (18) | tt / ss_hot / ss_cold | `trim` in `signoff run` |
-| vcm buffer phase margin (>= 60 deg) | 90.0 deg | tt | `vcm` |
-| bias start-up after 10 us / 2 ms ramps (<= 20 us) | 0 us / 0 us, live match 0.0007 % | tt | `startup` |
-| peak v1, v2 a side at +0.4 pF (own rows, <= 0.15 V) | 0.042, 0.131 / 0.033, 0.058 / 0.039, 0.086 / 0.038, 0.122 V | tt / ss_hot / ss_cold / ff_cold | `swing` |
+| row (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|
+| gain (0.8..1.2) | 1.0005 | 0.881 | 0.882 | timed out at 40 min (two of three points read 1.14, see below) | `static` |
+| linearity (<= 0.5 % FS) | 0.000 % | 0.006 % | 0.030 % | timed out | `static` |
+| offset before trim, mean +- 3 sigma of 20 seeds (+-20 fF) | -0.46 .. +0.48 fF | | | | `offset` |
+| residual offset, +0.21 pF, held code (+-15 fF) | +0.85 fF (code 21) | -6.8 fF (18) | -6.6 fF (18) | **17.3 fF (24): missed** | `trim` |
+| first OTA DC gain (>= 66 dB) | 75.7 dB | 74.1 dB | 74.2 dB | 75.7 dB | `ota1` |
+| first integrator loop phase margin (>= 60 deg) | 86.6 | 89.1 | 89.3 | 82.8 | `ota1` |
+| first OTA CMFB phase margin (>= 60 deg) | 83.3 | 91.1 | 86.8 | 80.1 | `ota1` |
+| second integrator loop phase margin (>= 60 deg) | 67.2 | 67.9 | 66.9 | 65.2 | `ota2` |
+| second OTA CMFB phase margin (>= 60 deg) | 67.6 | 67.7 | 68.9 | 67.5 | `ota2` |
+| input-referred noise, 2 kHz (<= 100 aF, estimate) | 80.4 aF | 85.8 aF | 63.2 aF | 75.3 aF | `noise` |
+| vcm buffer phase margin (>= 60 deg) | 90.0 | 90.1 | 90.0 | 90.0 | `vcm` |
+| bias start-up, 10 us ramp (<= 20 us) | 0 us | 0 us | 0.93 us | 0 us | `startup` |
+| own: start-up after a 2 ms ramp (<= 20 us) | 0 us | 0 us | 0 us | 0 us | `startup` |
+| own: peak v1 / v2 a side at +0.4 pF (<= 0.15 V) | 0.042 / 0.131 V | 0.033 / 0.058 V | 0.039 / 0.086 V | 0.038 / 0.122 V | `swing` |
 
-Not in this table yet: the sine tracking error and supply current (`sine`), the offset over 20
-mismatch samples (`offset`), and the static rows at the other corners; CI's `signoff run` prints
-them all. The rows that judge the model or the decimator are open (`signoff/pending`).
+- Static means at tt: -0.25012, 0.00000, +0.25012 pF for -0.25, 0, +0.25 pF applied. At the cap
+  corners the reading scales with the feedback capacitors (MIM +-12%), as the gain row allows. At
+  ff_cold the bench's 40-minute limit ended the third point; the two finished points (-0.2853 and
+  +0.0002 pF) give a slope of 1.14. The limit is now 120 minutes.
+- The residual offset's code comes from one transistor reading at 27 C and 1.8 V (the model's search
+  is not built yet) and assumes 10 fF steps; a step reads ~9.4 fF on the low-cap die, hence the miss.
+- Sine tracking and supply current at tt (`sine`, a 1200-cycle whole-modulator transient) were still
+  running in that CI run when this table was written; CI prints them.
 
 ## Set-up and the two commands
 

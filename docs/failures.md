@@ -108,3 +108,11 @@ Each failure met while designing, with its cause and its fix. Newest last.
 - **The noise estimate read 152 aF at tt.** Cause: the probe took the voltage from the summing node to
   the OTA output, which includes the thermal noise of Cint1's output switch, not a charge on Cint1. Fix:
   the probe reads across Cint1 itself (SA - CA): 80 aF at tt.
+- **The residual offset missed at ff_cold: 17.3 fF against 15 fF.** Cause: the trim bench's stand-in
+  (one transistor reading at 27 C, code = reading / 10 fF) assumes 10 fF steps, but on the low-cap die a
+  10 fF unit reads ~9.4 fF against the smaller feedback pair, so code 24 stays ~2 steps short of 26.
+  Fix: not made yet (attempt 1 of 3, recorded): the model's successive-approximation search reads its
+  own steps; until it exists the row stands in signoff/pending.
+- **The static bench timed out at ff_cold in CI.** Cause: three 291 us runs in a row at ~3.7 s per
+  simulated microsecond (ff_cold's faster edges, every core busy) took ~54 minutes against a 40-minute
+  limit. Fix: limit 120 minutes (the two finished points gave a slope of 1.14).
