@@ -57,8 +57,10 @@ res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
   +0.0002 pF) give a slope of 1.14. The limit is now 120 minutes.
 - The residual offset's code comes from one transistor reading at 27 C and 1.8 V (the model's search
   is not built yet) and assumes 10 fF steps; a step reads ~9.4 fF on the low-cap die, hence the miss.
-- Sine tracking and supply current at tt (`sine`, a 1200-cycle whole-modulator transient) were still
-  running in that CI run when this table was written; CI prints them.
+- Sine tracking and supply current at tt are not measured: the `sine` bench's time-varying sensor
+  model simulates at ~20 s per microsecond, so its 1200-cycle record was stopped in that CI run after
+  ~50 minutes and the bench is out of the configuration until the sensor model is fast
+  (`signoff/pending`).
 
 ## Set-up and the two commands
 
@@ -67,7 +69,7 @@ the project's sign-off tool `signoff`, which judges every figure against the loc
 Only a run whose last line reads **SIGNOFF PASS** is signed off; `SIGNOFF OPEN` means every failing item
 stands in `signoff/pending`.
 
-    make typical     # the main job: the whole modulator at typical (static means, gain, INL; sine, current)
+    make typical     # the main job: the whole modulator at typical (static means, gain, INL, peak swings)
     make test        # the tests: netlists from xschem, then the measurement code's tests (pytest)
 
 `.ci/run` does both from a clean clone (it installs what it uses), then runs `signoff run` on every

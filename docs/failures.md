@@ -116,3 +116,8 @@ Each failure met while designing, with its cause and its fix. Newest last.
 - **The static bench timed out at ff_cold in CI.** Cause: three 291 us runs in a row at ~3.7 s per
   simulated microsecond (ff_cold's faster edges, every core busy) took ~54 minutes against a 40-minute
   limit. Fix: limit 120 minutes (the two finished points gave a slope of 1.14).
+- **The sine bench ran for hours.** Cause: the time-varying sensor (a behavioural voltage source driving
+  a reference capacitor, copied by a controlled current source, per electrode) simulates at ~20 s per
+  microsecond against ~1 s for the static sensor, with trapezoidal and with gear integration alike;
+  1200 cycles would take ~7 hours. Fix: not made yet; the bench is out of the sign-off configuration
+  and its rows (sine tracking, supply current) stand in signoff/pending.

@@ -15,4 +15,4 @@ Figures are from the runs named in the README's table of results.
 | R7 | a stuck or saturated reading passed as valid | the trim procedure is not built yet | not built yet |
 | R8 | input at and beyond full scale overloads the loop | the overload detector and its recovery bench are not built yet | not built yet |
 | R9 | the offset budget had no room for a 20-sample 3-sigma | `offset` runs 20 fixed-seed mismatch samples at typical (whole modulator on transistors) | run; extraction not built yet |
-| R10 | CI time would not fit | `.ci/run` prints its wall time and the whole modulator's seconds per simulated microsecond; transistor records are reset settling plus the 256-bit window; the sine record is half a period (1200 cycles) | printed by every CI run |
+| R10 | CI time would not fit | `.ci/run` prints its wall time and the whole modulator's seconds per simulated microsecond (measured 2.0 to 3.7 s per simulated us with every core busy, ff_cold the slowest); transistor records are reset settling plus the 256-bit window; the sine bench is out of CI (its sensor model is ~15x slower) | printed by every CI run; the sine record is pending |
