@@ -22,9 +22,12 @@ clean:
 .PHONY: test typical
 # the project's tests: measurement code and netlisting
 test: netlist
+	python3 -c 'import pytest, numpy' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
 
-# the main job: the whole modulator at typical (static means at -0.25, 0, +0.25 pF, gain, INL, peak swings)
-# (the sine record is out of it until its sensor model is fast: see signoff/pending)
+# the main job: the whole modulator at typical, static means and the sine record side by side
 typical: netlist
-	signoff sim signoff/madrona.toml static --corner tt
+	python3 -c 'import numpy' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy
+	signoff sim signoff/madrona.toml static --corner tt >build/typical-static.out 2>&1 & \
+	signoff sim signoff/madrona.toml sine --corner tt >build/typical-sine.out 2>&1; s=$$?; \
+	wait $$! || s=1; cat build/typical-static.out build/typical-sine.out; exit $$s

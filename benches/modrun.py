@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -65,7 +64,7 @@ def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",)):
     ]
     if len(saves) > 1:
         lines.append(f"wrdata {tag}_nodes.dat " + " ".join(saves[1:]))
-    lines += [".endc", ".end", ""]
+    lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -78,14 +77,9 @@ def run(folder, tag, text):
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(folder, f"{tag}.log")
-    t0 = time.monotonic()
     with open(log, "w") as f:
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=f, stderr=subprocess.STDOUT,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    m = re.search(r"(?m)^tran\s+\S+\s+(\S+)", text)
-    if m:  # wall seconds and simulated seconds of this run, for the CI's speed line (benches/speed.py)
-        with open(os.path.join(folder, f"{tag}.speed"), "w") as f:
-            f.write(f"{time.monotonic() - t0:.3f} {m.group(1)}\n")
     text = open(log).read()
     bad = NGSPICE_ERR.search(text)
     if done.returncode != 0 or bad:

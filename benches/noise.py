@@ -58,6 +58,7 @@ def deck(netlist_text, op, vdd, vref, name):
         "set num_threads=1",
         f"noise v(prb) vref dec 20 {F_LO:g} 10g",
         "print onoise_total",
+        "rusage time",
         ".endc",
         ".end",
         "",

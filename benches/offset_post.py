@@ -6,14 +6,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas import MeasError, modulator  # noqa: E402
 
-NBITS = modulator.SETTLE_BITS + 2 * modulator.WINDOW_N
+# a 2 x 32 window: on an ideal loop it errs by at most ~3 fF (0.8 fF rms), which the 3 sigma of 20
+# seeds carries; the static bench keeps 2 x 128 for linearity
+WINDOW_N = 32
+NBITS = modulator.SETTLE_BITS + 2 * WINDOW_N
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     bits = modulator.read_stream(os.path.join(folder, "offset_bs.dat"), vdd, NBITS)
-    m, pf = modulator.static_reading(bits)
+    m, pf = modulator.static_reading(bits, WINDOW_N)
     print(f"mean = {m:.6f}")
     print(f"offset_ff = {pf * 1000:.3f}")
     return 0

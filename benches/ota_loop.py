@@ -57,6 +57,7 @@ def ac_deck(netlist_text, state, op, vdd, vref, which, mode, tag):
         "let tvv = ac1.tv",
         "let t = (tvv*ti - 1)/(tvv + ti + 2)",
         f"wrdata {tag}.dat real(t) imag(t)",
+        "rusage time",
         ".endc",
         ".end",
         "",

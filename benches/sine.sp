@@ -8,7 +8,9 @@
 .param tb5=0 tb4=0 tb3=0 tb2=0 tb1=0 tb0=0
 .include $ROOT/benches/lib/chip_bench.spice
 xs e1 e2 e3 e4 pm 0 sensor_sine amp=0.25p freq=500 tph=666u
-.options method=trap reltol=1e-3 klu bypass=1
+* no klu here: with the sensor's behavioural and controlled sources KLU takes ~2 ns steps and runs
+* more than 8x slower, while the default solver costs ~1.5x the static sensor
+.options method=trap reltol=1e-3 bypass=1
 .control
 set num_threads=1
 save v(bs) i(vdd) v(xdut.xint1.ca) v(xdut.xint1.cb) v(xdut.out2p) v(xdut.out2n)
@@ -16,5 +18,6 @@ tran 50n 1215.1u
 wrdata sine_bs.dat v(bs)
 wrdata sine_idd.dat i(vdd)
 wrdata sine_nodes.dat v(xdut.xint1.ca) v(xdut.xint1.cb) v(xdut.out2p) v(xdut.out2n)
+rusage time
 .endc
 .end

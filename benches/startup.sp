@@ -103,5 +103,6 @@ end
 echo "start_slow_us = $&start_slow_us"
 let final_err_pct = errs*100
 echo "final_err_pct = $&final_err_pct"
+rusage time
 .endc
 .end

@@ -21,7 +21,7 @@ def main():
     vdd = float(modrun.env("SIGNOFF_VDD"))
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
     jobs = {tag: modrun.deck(tag, dc, 0, NBITS, vdd, vref, saves=SAVES) for tag, dc in POINTS.items()}
-    modrun.run_all(folder, jobs, workers=1)
+    modrun.run_all(folder, jobs, workers=3)
     xs, ys, v1, v2 = [], [], [], []
     for tag, dc in POINTS.items():
         bits = modulator.read_stream(os.path.join(folder, f"{tag}_bs.dat"), vdd, NBITS)

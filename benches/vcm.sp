@@ -107,5 +107,6 @@ let vcm_phase_err_mv = worst*1e3
 echo "vcm_phase_err_mv = $&vcm_phase_err_mv"
 let vcm_err_mv = abs(vcm_avg - 0.6)*1e3
 echo "vcm_err_mv = $&vcm_err_mv"
+rusage time
 .endc
 .end

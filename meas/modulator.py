@@ -23,9 +23,9 @@ def read_stream(path, vdd, nbits):
     return bits_from_wave(t, v, T_FIRST, PERIOD, nbits, vdd)
 
 
-def static_reading(bits):
-    """(mean, dC in pF) of the last 2 x 128 bits, read as dC = (2 mean - 1) 0.5 pF."""
-    if len(bits) < SETTLE_BITS + 2 * WINDOW_N:
+def static_reading(bits, n=WINDOW_N):
+    """(mean, dC in pF) of the last 2 x n bits, read as dC = (2 mean - 1) 0.5 pF."""
+    if len(bits) < SETTLE_BITS + 2 * n:
         raise MeasError(f"{len(bits)} bits: fewer than {SETTLE_BITS} settling bits plus the window")
-    m = sinc2_mean(bits, WINDOW_N)
+    m = sinc2_mean(bits, n)
     return m, mean_to_pf(m)

@@ -175,3 +175,37 @@ def test_sinc3_decimate_known_dc_and_edge():
         core.sinc3_decimate(np.ones(200, int), 125)
     with pytest.raises(MeasError):
         core.sinc3_decimate(np.r_[np.ones(500, int), [3]], 125)
+
+
+def test_static_reading_window_sizes_and_short_stream():
+    from meas import modulator
+    bits = np.array([1, 1, 1, 0] * 100)  # density 3/4: +0.25 pF
+    m, pf = modulator.static_reading(bits[:84], 32)
+    assert (m, pf) == pytest.approx((0.75, 0.25), abs=0.02)
+    # the window is the last 2n bits: a late step to all ones reads full scale with n = 32, not with 128
+    step = np.r_[bits[:212], np.ones(64, int)]
+    assert modulator.static_reading(step, 32)[1] == pytest.approx(0.5)
+    assert modulator.static_reading(step)[1] < 0.45
+    with pytest.raises(MeasError):
+        modulator.static_reading(bits[:83], 32)
+
+
+def test_trim_stand_in_reads_the_die_step():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import trim
+    # a low-cap die: steps read 9.4 fF, so nominal 10 fF steps stop two short of the best code
+    assert trim.secant_code(0.2444, 24, 0.2444 - 24 * 0.0094) == 26
+    assert trim.secant_code(-0.2444, -24, -0.2444 + 24 * 0.0094) == -26
+    # a high-cap die: 12.1 fF steps
+    assert trim.secant_code(0.2100, 21, 0.2100 - 21 * 0.0121) == 17
+    assert trim.secant_code(0.5, 31, 0.5 - 31 * 0.0121) == 31
+    assert trim.secant_code(0.003, 0, 0.003) == 0
+
+
+def test_trim_stand_in_refuses_a_dead_or_inverted_array():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import trim
+    with pytest.raises(MeasError):
+        trim.secant_code(0.21, 21, 0.21)            # no step at all
+    with pytest.raises(MeasError):
+        trim.secant_code(0.21, 21, 0.21 + 21 * 0.01)  # the array adds to the imbalance

@@ -111,13 +111,21 @@ Each failure met while designing, with its cause and its fix. Newest last.
 - **The residual offset missed at ff_cold: 17.3 fF against 15 fF.** Cause: the trim bench's stand-in
   (one transistor reading at 27 C, code = reading / 10 fF) assumes 10 fF steps, but on the low-cap die a
   10 fF unit reads ~9.4 fF against the smaller feedback pair, so code 24 stays ~2 steps short of 26.
-  Fix: not made yet (attempt 1 of 3, recorded): the model's successive-approximation search reads its
-  own steps; until it exists the row stands in signoff/pending.
+  Fix (second attempt): the stand-in takes a second reading at 27 C and 1.8 V with that first code, so
+  the difference of the two readings gives this die's own step (9.30 fF on the low-cap die), and the
+  code is the first reading over that step. `signoff sim` of the trim bench at each corner: code 26 and
+  -1.44 fF at ff_cold, 21 and +0.96 fF at tt, 17 and +3.85 fF at ss_hot and ss_cold. The model's
+  successive-approximation search replaces the stand-in when it exists.
 - **The static bench timed out at ff_cold in CI.** Cause: three 291 us runs in a row at ~3.7 s per
   simulated microsecond (ff_cold's faster edges, every core busy) took ~54 minutes against a 40-minute
-  limit. Fix: limit 120 minutes (the two finished points gave a slope of 1.14).
+  limit. Fix: limit 120 minutes and the three points side by side (`signoff sim` at ff_cold: 22 minutes
+  of wall time, 65 core-minutes).
+- **reltol 2e-3 did not pay at ff_cold.** Tried to cut CI's core time: `static` at tt ran in 13.8
+  core-minutes against 18.2 at reltol 1e-3 with the means within 0.18 fF, but at ff_cold it took 75
+  core-minutes against 65, and a mean moved by 0.54 fF. Kept reltol 1e-3.
 - **The sine bench ran for hours.** Cause: the time-varying sensor (a behavioural voltage source driving
-  a reference capacitor, copied by a controlled current source, per electrode) simulates at ~20 s per
-  microsecond against ~1 s for the static sensor, with trapezoidal and with gear integration alike;
-  1200 cycles would take ~7 hours. Fix: not made yet; the bench is out of the sign-off configuration
-  and its rows (sine tracking, supply current) stand in signoff/pending.
+  a reference capacitor, copied by a controlled current source, per electrode) ran under KLU, which with
+  such sources takes ~2 ns steps: ~20 s per simulated microsecond, 1200 cycles in ~7 hours. Changing
+  the integration method made no difference. Fix: the sine deck runs without KLU (default sparse
+  solver). On 40 us of the whole modulator at tt, side by side, it took 66 s against 43 s for the
+  static sensor with KLU.
