@@ -28,18 +28,20 @@ dC = (2 mean(BS) - 1) x 0.5 pF.
 ## Results
 
 Every figure below is on the **schematic** (the leaf cells from xschem with junction areas and
-estimated wire loads; no layout is drawn yet), from the whole `signoff run` of `.ci/run` in a fresh clone
-on 2026-12-21 (the commit before this table), unless the row says otherwise. The noise figure is an
-**estimate** from .noise of each clock phase (ngspice has no periodic noise analysis). No figure here
-comes from the model, which is not built yet. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C,
-res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
+estimated wire loads; no layout is drawn yet), from the whole `signoff run` of `.ci/run` in a fresh
+clone of commit dced2ea with an empty HOME on 2026-12-22 (4156 s of wall time, last line SIGNOFF OPEN).
+The noise figure is an **estimate** from .noise of each clock phase (ngspice has no periodic noise
+analysis). No figure here comes from the model, which is not built yet. Corners: tt (1.8 V, 27 C),
+ss_hot (1.62 V, 125 C, res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| gain (0.8..1.2) | 1.0005 | 0.881 | 0.882 | timed out at 40 min (two of three points read 1.14, see below) | `static` |
-| linearity (<= 0.5 % FS) | 0.000 % | 0.006 % | 0.030 % | timed out | `static` |
-| offset before trim, mean +- 3 sigma of 20 seeds (+-20 fF) | -0.46 .. +0.48 fF | | | | `offset` |
-| residual offset, +0.21 pF, held code (+-15 fF) | +0.85 fF (code 21) | -6.8 fF (18) | -6.6 fF (18) | **17.3 fF (24): missed** | `trim` |
+| gain (0.8..1.2) | 1.0005 | 0.881 | 0.882 | 1.142 | `static` |
+| linearity (<= 0.5 % FS) | 0.000 % | 0.006 % | 0.030 % | 0.006 % | `static` |
+| sine tracking, 500 Hz, 0.25 pF (<= 0.5 % FS) | 0.087 % | | | | `sine` |
+| supply current (<= 700 uA) | 360.5 uA | | | | `sine` |
+| offset before trim, mean +- 3 sigma of 20 seeds (+-20 fF) | -1.67 .. +1.77 fF | | | | `offset` |
+| residual offset, +0.21 pF, held code (+-15 fF) | +0.96 fF (code 21) | +3.85 fF (17) | +3.85 fF (17) | -1.44 fF (26) | `trim` |
 | first OTA DC gain (>= 66 dB) | 75.7 dB | 74.1 dB | 74.2 dB | 75.7 dB | `ota1` |
 | first integrator loop phase margin (>= 60 deg) | 86.6 | 89.1 | 89.3 | 82.8 | `ota1` |
 | first OTA CMFB phase margin (>= 60 deg) | 83.3 | 91.1 | 86.8 | 80.1 | `ota1` |
@@ -52,28 +54,33 @@ res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 | own: peak v1 / v2 a side at +0.4 pF (<= 0.15 V) | 0.042 / 0.131 V | 0.033 / 0.058 V | 0.039 / 0.086 V | 0.038 / 0.122 V | `swing` |
 
 - Static means at tt: -0.25012, 0.00000, +0.25012 pF for -0.25, 0, +0.25 pF applied. At the cap
-  corners the reading scales with the feedback capacitors (MIM +-12%), as the gain row allows. At
-  ff_cold the bench's 40-minute limit ended the third point; the two finished points (-0.2853 and
-  +0.0002 pF) give a slope of 1.14. The limit is now 120 minutes.
-- The residual offset's code comes from one transistor reading at 27 C and 1.8 V (the model's search
-  is not built yet) and assumes 10 fF steps; a step reads ~9.4 fF on the low-cap die, hence the miss.
-- Sine tracking and supply current at tt are not measured: the `sine` bench's time-varying sensor
-  model simulates at ~20 s per microsecond, so its 1200-cycle record was stopped in that CI run after
-  ~50 minutes and the bench is out of the configuration until the sensor model is fast
-  (`signoff/pending`).
+  corners the reading scales with the feedback capacitors (MIM +-12%), as the gain row allows.
+- The sine record is 1200 bits. Its sinc3 / 25 words from bit 100 on (half a period, both signs) fit
+  an amplitude of 0.2499 pF with an offset of +0.05 fF; peak v1 / v2 a side are 0.041 / 0.065 V.
+- The offset reads each seed on a 2 x 32-bit window, which on an ideal loop errs by at most ~3 fF
+  (0.8 fF rms); the row's 3 sigma carries that.
+- The residual offset's code comes from two transistor readings of each die at 27 C and 1.8 V (code 0,
+  then the code of nominal 10 fF steps), whose difference gives the die's own step. The model's
+  successive-approximation search is not built yet.
+- CI's simulations took 483 core-minutes (ngspice's CPU time, every core busy), over the budget of
+  200 (`signoff/pending`). The whole modulator cost 3.06 core-seconds a cycle at tt and 6.37 at ff_cold
+  there, with up to 18 runs sharing 8 cores. A `signoff sim` of the static bench with seven runs on the
+  machine took 1.25 core-seconds a cycle at tt and 4.46 at ff_cold.
 
 ## Set-up and the two commands
 
-Needs: xschem, ngspice 45, make, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and
-the project's sign-off tool `signoff`, which judges every figure against the locked specification.
-Only a run whose last line reads **SIGNOFF PASS** is signed off; `SIGNOFF OPEN` means every failing item
-stands in `signoff/pending`.
+Needs: xschem, ngspice 45, make, Python 3, the SKY130 kit under `$PDK_ROOT`, and the project's
+sign-off tool `signoff`, which judges every figure against the locked specification. Only a run whose
+last line reads **SIGNOFF PASS** is signed off; `SIGNOFF OPEN` means every failing item stands in
+`signoff/pending`. Both commands install numpy and pytest when they are missing.
 
-    make typical     # the main job: the whole modulator at typical (static means, gain, INL, peak swings)
+    make typical     # the main job: the whole modulator at typical, static means and the sine record (~45 min)
     make test        # the tests: netlists from xschem, then the measurement code's tests (pytest)
 
 `.ci/run` does both from a clean clone (it installs what it uses), then runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`, its wall time and the simulation speed.
+configuration in `signoff/` and prints `signoff/pending`, its wall time and each bench's core time
+(ngspice's own CPU time, summed over the bench's runs), their sum against the budget of 200
+core-minutes, and the whole modulator's core-seconds a clock cycle at each corner.
 
 ## Layout of the repository
 
@@ -81,7 +88,7 @@ configuration in `signoff/` and prints `signoff/pending`, its wall time and the 
 |---|---|
 | `cells/*.sch`, `cells/*.sym` | the leaf cells in xschem: `ota`, `integ1`, `trim`, `integ2`, `comparator`, `phases`, `bias`, `vcm`; sizes and their reasons beside each device |
 | `spice/madrona.spice` | the whole modulator above the leaves (hand-written SPICE) |
-| `benches/` | ngspice decks and the scripts of command benches; `benches/lib/` holds the bench sensor and the bench around the chip |
+| `benches/` | ngspice decks and the scripts of command benches; `benches/lib/` holds the bench sensor and the bench around the chip; `benches/coretime.py` sums each bench's core time |
 | `meas/` | measurement code (bitstream, sinc2 mean, static line, sine fit, loop gain, noise sum, current) |
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (deliberate test bugs) |
 | `signoff/` | `madrona.toml` (benches, cells, faults, own rows), `madrona.limits.toml` (the locked specification), `pending` |
