@@ -92,5 +92,4 @@ core-minutes, and the whole modulator's core-seconds a clock cycle at each corne
 | `meas/` | measurement code (bitstream, sinc2 mean, static line, sine fit, loop gain, noise sum, current) |
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (deliberate test bugs) |
 | `signoff/` | `madrona.toml` (benches, cells, faults, own rows), `madrona.limits.toml` (the locked specification), `pending` |
-| `docs/` | `failures.md` (design failures, cause, fix), `review.md` (the plan's review findings and what closes them) |
-| `doc/design_review.rst` | cases from the second review of the plan |
+| `doc/` | `failures.md` (design failures, cause, fix), `review.md` (the plan's review findings and what closes them), `design_review.rst` (cases from the second review of the plan) |
