@@ -40,10 +40,9 @@ def main():
     # ngspice gives the current INTO the source's + node: the supply delivers -i
     idd = -core.mean_current(t, i, 20e-6, t[-1])
     print(f"idd_ua = {idd * 1e6:.2f}")
-    t, (ca, cb, o2p, o2n) = core.read_wrdata(os.path.join(folder, "sine_nodes.dat"), 4)
-    sel = t > 16e-6
-    print(f"v1_peak_side_v = {np.max(np.abs(ca[sel] - cb[sel])) / 2:.4f}")
-    print(f"v2_peak_side_v = {np.max(np.abs(o2p[sel] - o2n[sel])) / 2:.4f}")
+    v1, v2 = modulator.peak_swings(os.path.join(folder, "sine_nodes.dat"), 16e-6)
+    print(f"v1_peak_side_v = {v1:.4f}")
+    print(f"v2_peak_side_v = {v2:.4f}")
     return 0
 
 

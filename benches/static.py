@@ -13,7 +13,7 @@ from meas import core, modulator  # noqa: E402
 
 POINTS = {"m250": -0.25, "z000": 0.0, "p250": 0.25}
 NBITS = modulator.SETTLE_BITS + 2 * modulator.WINDOW_N
-SAVES = ("v(bs)", "v(xdut.xint1.ca)", "v(xdut.xint1.cb)", "v(xdut.out2p)", "v(xdut.out2n)")
+SAVES = ("v(bs)",) + modulator.SWING_NODES
 
 
 def main():
@@ -30,10 +30,9 @@ def main():
         print(f"read_{tag}_pf = {pf:.6f}")
         xs.append(dc)
         ys.append(pf)
-        t, (ca, cb, o2p, o2n) = core.read_wrdata(os.path.join(folder, f"{tag}_nodes.dat"), 4)
-        sel = t > 16e-6
-        v1.append(float(max(abs(ca[sel] - cb[sel])) / 2))
-        v2.append(float(max(abs(o2p[sel] - o2n[sel])) / 2))
+        p1, p2 = modulator.peak_swings(os.path.join(folder, f"{tag}_nodes.dat"), 16e-6)
+        v1.append(p1)
+        v2.append(p2)
     gain, inl = core.static_line(xs, ys)
     print(f"gain = {gain:.5f}")
     print(f"inl_pct = {inl:.4f}")

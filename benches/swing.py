@@ -10,11 +10,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modrun  # noqa: E402
-from meas import core, modulator  # noqa: E402
+from meas import modulator  # noqa: E402
 
 NBITS = 140
 DC_PF = 0.4
-SAVES = ("v(bs)", "v(xdut.xint1.ca)", "v(xdut.xint1.cb)", "v(xdut.out2p)", "v(xdut.out2n)")
+SAVES = ("v(bs)",) + modulator.SWING_NODES
 
 
 def main():
@@ -23,11 +23,11 @@ def main():
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
     modrun.run(folder, "swing", modrun.deck("swing", DC_PF, 0, NBITS, vdd, vref, saves=SAVES))
     bits = modulator.read_stream(os.path.join(folder, "swing_bs.dat"), vdd, NBITS)
-    t, (ca, cb, o2p, o2n) = core.read_wrdata(os.path.join(folder, "swing_nodes.dat"), 4)
-    sel = t > modulator.T_FIRST + modulator.SETTLE_BITS * modulator.PERIOD
+    t_from = modulator.T_FIRST + modulator.SETTLE_BITS * modulator.PERIOD
+    v1, v2 = modulator.peak_swings(os.path.join(folder, "swing_nodes.dat"), t_from)
     print(f"density = {bits[modulator.SETTLE_BITS:].mean():.4f}")
-    print(f"v1_peak_side_v = {max(abs(ca[sel] - cb[sel])) / 2:.4f}")
-    print(f"v2_peak_side_v = {max(abs(o2p[sel] - o2n[sel])) / 2:.4f}")
+    print(f"v1_peak_side_v = {v1:.4f}")
+    print(f"v2_peak_side_v = {v2:.4f}")
     return 0
 
 

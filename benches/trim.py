@@ -27,6 +27,10 @@ def reading(folder, tag, code, vdd, vref, temp):
     return modulator.static_reading(bits, WINDOW_N)[1]
 
 
+def nearest_code(steps):
+    return max(-31, min(31, round(steps)))
+
+
 def secant_code(r0, first, r1):
     """Code that cancels reading r0 (at code 0), given reading r1 at code `first`, both in pF."""
     if first == 0:
@@ -34,7 +38,7 @@ def secant_code(r0, first, r1):
     step = (r0 - r1) / first
     if not STEP_PF / 2 < step < 2 * STEP_PF:
         raise MeasError(f"the trim step reads {step * 1000:.2f} fF: the array does not act as a 10 fF step")
-    return max(-31, min(31, round(r0 / step)))
+    return nearest_code(r0 / step)
 
 
 def main():
@@ -43,7 +47,7 @@ def main():
     temp = float(modrun.env("SIGNOFF_TEMP"))
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
     r0 = reading(folder, "find0", 0, 1.8, vref, 27)
-    first = max(-31, min(31, round(r0 / STEP_PF)))
+    first = nearest_code(r0 / STEP_PF)
     r1 = reading(folder, "find1", first, 1.8, vref, 27) if first else r0
     code = secant_code(r0, first, r1)
     print("# code from two transistor readings at 27 C, 1.8 V (the model's search is not built yet)")

@@ -209,3 +209,22 @@ def test_trim_stand_in_refuses_a_dead_or_inverted_array():
         trim.secant_code(0.21, 21, 0.21)            # no step at all
     with pytest.raises(MeasError):
         trim.secant_code(0.21, 21, 0.21 + 21 * 0.01)  # the array adds to the imbalance
+
+
+def test_peak_swings_half_differential_after_the_start(tmp_path):
+    from meas import modulator
+    t = np.linspace(0, 40e-6, 401)
+    ca = 0.6 + 0.05 * np.sin(2e5 * t)
+    cb = 1.2 - ca                                # v1 = 0.1 V peak differential: 0.05 V a side
+    o2p = np.where(t < 10e-6, 1.5, 0.6 + 0.02)   # a large early transient must be left out
+    o2n = np.where(t < 10e-6, 0.0, 0.6 - 0.02)   # v2 = 0.04 V differential after 10 us
+    path = tmp_path / "nodes.dat"
+    np.savetxt(path, np.column_stack([t, ca, t, cb, t, o2p, t, o2n]))
+    v1, v2 = modulator.peak_swings(str(path), 10e-6)
+    assert v1 == pytest.approx(0.05, rel=0.01)
+    assert v2 == pytest.approx(0.02)
+    with pytest.raises(MeasError):
+        modulator.peak_swings(str(path), 50e-6)
+    np.savetxt(path, np.column_stack([t, ca, t, cb]))
+    with pytest.raises(MeasError):
+        modulator.peak_swings(str(path), 10e-6)
