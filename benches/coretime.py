@@ -1,14 +1,20 @@
-"""Core time of each bench of a sign-off run, from the ngspice logs it left."""
+"""Cycles, runs and core time of each bench of a sign-off run, from the decks and ngspice logs it left."""
 import os
 import re
+import subprocess
 import sys
 
-BUDGET_MINUTES = 200.0
+MAX_CYCLES = 9000
+MAX_CHAIN = 1200
+MAX_COLD_RATIO = 1.5
+START_SLACK_S = 60.0
 CLOCK_START = 10e-6  # benches/lib/chip_bench.spice starts CLK here
 PERIOD = 1e-6
 
 ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$")
 TRAN = re.compile(r"(?im)^\s*tran\s+\S+\s+(\S+)")
+# a whole-modulator deck: it includes the bench around the chip, or holds that bench inline
+MODULATOR = re.compile(r"(?im)(chip_bench\.spice|^x\S*(\s+\S+)+\s+madrona\s*$)")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -38,14 +44,17 @@ def analysis_seconds(log_text, where):
         raise CoreTimeError(f"{where}: garbled analysis time '{found[-1]}'") from None
 
 
-def modulator_cycles(deck_text):
-    """Clock cycles of a whole-modulator transient (None for any other deck)."""
-    if "chip_bench.spice" not in deck_text:
+def modulator_cycles(deck_text, where):
+    """Clock cycles of a whole-modulator transient, or None for any other deck."""
+    if not MODULATOR.search(deck_text):
         return None
-    m = TRAN.search(deck_text)
-    if not m:
-        return None
-    return (parse_seconds(m.group(1)) - CLOCK_START) / PERIOD
+    found = TRAN.findall(deck_text)
+    if not found:
+        raise CoreTimeError(f"{where}: a whole-modulator deck without a tran line")
+    cycles = (parse_seconds(found[-1]) - CLOCK_START) / PERIOD
+    if cycles <= 0:
+        raise CoreTimeError(f"{where}: the run stops before the clock starts")
+    return cycles
 
 
 def bench_and_corner(rel):
@@ -56,6 +65,16 @@ def bench_and_corner(rel):
         if len(parts) > k + 3:
             return "/".join(parts[:k] + [parts[k + 1]]), parts[k + 2]
     return parts[0], ""
+
+
+def started(path):
+    """When the file was created (its birth time), which for an ngspice log is when the run began."""
+    done = subprocess.run(["stat", "-c", "%W", path], capture_output=True, text=True)
+    try:
+        birth = int(done.stdout.strip())
+    except ValueError:
+        birth = 0
+    return float(birth) if birth > 0 else None
 
 
 def collect(folder):
@@ -73,27 +92,76 @@ def collect(folder):
             with open(log, errors="replace") as f:
                 cpu = analysis_seconds(f.read(), rel)
             with open(deck, errors="replace") as f:
-                cycles = modulator_cycles(f.read())
+                cycles = modulator_cycles(f.read(), rel)
             bench, corner = bench_and_corner(rel)
-            runs.append({"bench": bench, "corner": corner, "cpu": cpu, "cycles": cycles})
+            start = started(log)
+            if start is None:
+                start = os.path.getmtime(deck)
+            runs.append({"bench": bench, "corner": corner, "cpu": cpu, "cycles": cycles,
+                         "start": start, "end": os.path.getmtime(log)})
     if not runs:
         raise CoreTimeError(f"no ngspice runs under {folder}")
     return runs
 
 
-def report(runs):
-    lines = []
+def peak_at_once(runs):
+    """Most runs alive at one instant."""
+    events = sorted([(r["start"], 1) for r in runs] + [(r["end"], -1) for r in runs], key=lambda e: (e[0], e[1]))
+    alive = peak = 0
+    for _, step in events:
+        alive += step
+        peak = max(peak, alive)
+    return peak
+
+
+def chains(runs):
+    """A bench at one corner runs its whole-modulator decks one after another: {(bench, corner): cycles}."""
+    out = {}
+    for r in runs:
+        if r["cycles"]:
+            out[(r["bench"], r["corner"])] = out.get((r["bench"], r["corner"]), 0.0) + r["cycles"]
+    return out
+
+
+def report(runs, cores):
+    """Lines to print and the list of budget items missed."""
+    lines, missed = [], []
     benches = {}
     for r in runs:
-        b = benches.setdefault(r["bench"], [0.0, 0])
-        b[0] += r["cpu"]
-        b[1] += 1
-    for name in sorted(benches, key=lambda n: -benches[n][0]):
-        cpu, count = benches[name]
-        lines.append(f"  {name:<12} {cpu / 60:8.1f} core-minutes over {count} runs")
-    total = sum(b[0] for b in benches.values()) / 60
-    verdict = "within" if total <= BUDGET_MINUTES else "OVER"
-    lines.append(f"core time: {total:.1f} core-minutes, {verdict} the budget of {BUDGET_MINUTES:.0f}")
+        b = benches.setdefault(r["bench"], {"cpu": 0.0, "runs": 0, "cycles": 0.0, "mod": 0})
+        b["cpu"] += r["cpu"]
+        b["runs"] += 1
+        if r["cycles"]:
+            b["cycles"] += r["cycles"]
+            b["mod"] += 1
+    lines.append(f"  {'bench':<28} {'cycles':>7} {'runs':>5} {'core-min':>9}")
+    for name in sorted(benches, key=lambda n: -benches[n]["cpu"]):
+        b = benches[name]
+        lines.append(f"  {name:<28} {b['cycles']:7.0f} {b['runs']:5d} {b['cpu'] / 60:9.1f}")
+    cycles = sum(b["cycles"] for b in benches.values())
+    cpu = sum(b["cpu"] for b in benches.values()) / 60
+    lines.append(f"sum: {cycles:.0f} whole-modulator cycles in {sum(b['mod'] for b in benches.values())} runs, "
+                 f"{len(runs)} ngspice runs, {cpu:.1f} core-minutes")
+    if cycles > MAX_CYCLES:
+        missed.append(f"{cycles:.0f} cycles, more than {MAX_CYCLES}")
+
+    chain = chains(runs)
+    if chain:
+        (bench, corner), longest = max(chain.items(), key=lambda kv: kv[1])
+        first = min(r["start"] for r in runs)
+        its_start = min(r["start"] for r in runs if (r["bench"], r["corner"]) == (bench, corner) and r["cycles"])
+        lines.append(f"longest chain: {bench} at {corner}, {longest:.0f} cycles, started {its_start - first:.0f} s "
+                     f"after the first run")
+        if longest > MAX_CHAIN:
+            missed.append(f"the longest chain holds {longest:.0f} cycles, more than {MAX_CHAIN}")
+        if its_start - first > START_SLACK_S:
+            missed.append(f"the longest chain started {its_start - first:.0f} s after the first run")
+
+    peak = peak_at_once(runs)
+    lines.append(f"runs at once: at most {peak} on {cores} cores")
+    if peak > cores:
+        missed.append(f"{peak} runs at once on {cores} cores")
+
     corners = {}
     for r in runs:
         if r["cycles"]:
@@ -101,24 +169,28 @@ def report(runs):
             c[0] += r["cpu"]
             c[1] += r["cycles"]
     for name in sorted(corners):
-        cpu, cycles = corners[name]
-        lines.append(f"  whole modulator at {name}: {cpu / cycles:.2f} core-seconds a cycle over {cycles:.0f} cycles")
-    if corners:
-        cpu = sum(c[0] for c in corners.values())
-        cycles = sum(c[1] for c in corners.values())
-        lines.append(f"whole modulator: {cpu / cycles:.2f} core-seconds a cycle over {cycles:.0f} cycles")
-    return lines, total
+        c_cpu, c_cycles = corners[name]
+        lines.append(f"  whole modulator at {name}: {c_cpu / c_cycles:.3f} core-seconds a cycle over {c_cycles:.0f} cycles")
+    if "tt" in corners and "ff_cold" in corners:
+        ratio = (corners["ff_cold"][0] / corners["ff_cold"][1]) / (corners["tt"][0] / corners["tt"][1])
+        lines.append(f"ff_cold against tt, a cycle: {ratio:.2f}")
+        if ratio > MAX_COLD_RATIO:
+            missed.append(f"ff_cold costs {ratio:.2f}x tt a cycle, more than {MAX_COLD_RATIO}x")
+    return lines, missed
 
 
-def main(folder):
+def main(folder, cores):
     try:
-        lines, _ = report(collect(folder))
+        lines, missed = report(collect(folder), cores)
     except (CoreTimeError, OSError) as e:
         print(f"coretime: {e}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    return 0
+    for item in missed:
+        print(f"over the simulation budget: {item}")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/madrona"))
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/madrona",
+                  int(sys.argv[2]) if len(sys.argv) > 2 else os.cpu_count()))

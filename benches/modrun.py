@@ -1,9 +1,4 @@
-"""Running the whole modulator from a command bench: one deck per point, one ngspice thread per run.
-
-Used by benches/static.py and benches/trim.py. Each run includes the sign-off tool's header (models,
-corner, temperature, seed) and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the top level and the bench
-around it. A run that fails or prints an ngspice error raises RunError, so the bench exits non-zero.
-"""
+"""Running the whole modulator from a command bench: one deck per point, one ngspice thread per run."""
 import concurrent.futures
 import os
 import re
@@ -15,6 +10,11 @@ sys.path.insert(0, ROOT)
 
 from meas import MeasError  # noqa: E402
 from meas import modulator  # noqa: E402
+
+
+# whole-modulator runs: reltol 2e-3 moved no static mean at tt by more than 0.07 fF against 1e-3
+# (2 x 256 windows) and runs 1.4x faster (doc/cost.md)
+OPTIONS = ".options method=trap reltol=2e-3 klu bypass=1"
 
 
 class RunError(RuntimeError):
@@ -38,8 +38,12 @@ def code_bits(code):
     return bits
 
 
-def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",)):
-    """Text of one whole-modulator run at a static imbalance dc_pf and trim code."""
+def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",), step=None, latch=False):
+    """Text of one whole-modulator run at a static imbalance dc_pf and trim code.
+
+    step = (time, dc2_pf): the run stops at that time, the sensor's capacitors are altered to the
+    imbalance dc2_pf and the run resumes. latch: the comparator's latch and window go to TAG_latch.dat.
+    """
     hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     params = {"vdd": vdd, "vref": vref, **code_bits(code)}
     lines = [
@@ -55,15 +59,25 @@ def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",)):
     lines += [
         f".include {ROOT}/benches/lib/chip_bench.spice",
         f"xs e1 e2 e3 e4 pm 0 sensor dc={dc_pf}p",
-        ".options method=trap reltol=1e-3 klu bypass=1",
+        OPTIONS,
         ".control",
         "set num_threads=1",
-        "save " + " ".join(saves),
-        f"tran 50n {modulator.tstop(nbits):.4g}",
+        "save " + " ".join(saves + (modulator.LATCH_NODES if latch else ())),
+    ]
+    if step:
+        lines.append(f"stop when time = {step[0]:.6g}")
+    lines.append(f"tran 50n {modulator.tstop(nbits):.4g}")
+    if step:
+        quarter = step[1] / 4
+        lines += [f"alter c.xs.c{k} = {2 + sign * quarter:.6g}p" for k, sign in ((1, 1), (2, -1), (3, -1), (4, 1))]
+        lines.append("resume")
+    lines += [
         f"wrdata {tag}_bs.dat v(bs)",
     ]
     if len(saves) > 1:
         lines.append(f"wrdata {tag}_nodes.dat " + " ".join(saves[1:]))
+    if latch:
+        lines.append(f"wrdata {tag}_latch.dat " + " ".join(modulator.LATCH_NODES))
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -87,16 +101,20 @@ def run(folder, tag, text):
     return log
 
 
-def run_all(folder, jobs, workers=3):
-    """jobs: {tag: deck text}. Runs them side by side (one thread each)."""
+def run_all(folder, jobs, workers=None):
+    """jobs: {tag: deck text}, run one after the other unless workers or BENCH_WORKERS says otherwise."""
+    # signoff already fills every core with benches and corners; in CI a cycle cost 2.4x the CPU
+    # time with 18 runs on 8 cores than with 7, so a bench runs one simulation at a time
+    if workers is None:
+        workers = int(os.environ.get("BENCH_WORKERS", "1"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {tag: ex.submit(run, folder, tag, text) for tag, text in jobs.items()}
         return {tag: f.result() for tag, f in futs.items()}
 
 
-def main_guard(fn):
+def main_guard(fn, extra=()):
     try:
         return fn()
-    except (RunError, MeasError) as e:
+    except (RunError, MeasError, *extra) as e:
         print(f"{os.path.basename(sys.argv[0])}: {e}", file=sys.stderr)
         return 1

@@ -1,24 +1,6 @@
-"""Bench `noise`: input-referred noise in 2 kHz from a 1 MHz clock, an ESTIMATE from .noise runs.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled noise of
-each phase is estimated from .noise of the network frozen in that phase (benches/statebench.py: the
-operating point comes from a settled clocked transient). Each contribution is the rms voltage that a
-capacitor holds when its phase ends, integrated from F_LO to 10 GHz, turned into charge, referred to the
-input as dC = q / 0.6 V, and scaled to the band: a sample a cycle of white noise puts 2 BW / fs of its
-power in band. Contributions (differential):
-  electrodes  E1..E4 at the end of P1, each on its 3.5 pF (2 pF sensor + 1 pF pad + 0.5 pF frame)
-  autozero    the voltage that Ch holds at the end of P1, (GA - SA) - (GB - SB), delivered through the
-              capacitance C_SA on the summing node in P2 (review R2)
-  integrate   the voltage across Cint1 at the end of P2, (SA - CA) - (SB - CB), on 10 pF
-  feedback    Cfb1's plates TA, FA, TB, FB at the end of P1, on 0.25 pF each
-F_LO = 10 kHz: below it the autozero's correlated double sampling (|2 sin(pi f / fs)| < 0.063) removes
-the OTA's flicker noise, which a stationary .noise would count in full. integ2's noise is shaped by the
-first integrator's gain in band and is not computed. C_SA (7.8 pF) and the capacitor values are the
-design's, not measured here. The probes are bench-only voltage-controlled sources with no load.
-"""
+"""Bench `noise`: input-referred noise in 2 kHz from a 1 MHz clock, an ESTIMATE from .noise runs."""
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -27,7 +9,11 @@ import statebench  # noqa: E402
 from meas import core  # noqa: E402
 
 FS, BW, VSTEP = 1e6, 2e3, 0.6
-F_LO = 10e3
+# Switch and capacitor noise is sampled and folds into the band from 10 kHz up. OTA1's noise is
+# weighted by the autozero's transfer |2 sin(pi f / fs)|^2 below the clock: it folds from 2 kHz up and
+# reaches the band directly from 1 Hz to 2 kHz, where the autozero removes its flicker.
+F_LO, F_AZ = 10e3, 1.0
+AUTOZEROED = ("autozero", "integrate")
 C_E, C_SA, C_INT1, C_FB = 3.5e-12, 7.8e-12, 10e-12, 0.25e-12
 BAND = math.sqrt(2 * BW / FS)
 
@@ -56,8 +42,9 @@ def deck(netlist_text, op, vdd, vref, name):
         f"Eprb prb 0 vol='{expr}'",
         ".control",
         "set num_threads=1",
-        f"noise v(prb) vref dec 20 {F_LO:g} 10g",
-        "print onoise_total",
+        f"noise v(prb) vref dec 20 {F_AZ:g} 10g",
+        "setplot noise1",
+        f"wrdata noise_{name}_spectrum.dat onoise_spectrum",
         "rusage time",
         ".endc",
         ".end",
@@ -71,14 +58,20 @@ def main():
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
     netlist_text = open(modrun.env("SIGNOFF_NETLIST")).read()
     op = statebench.op_points(folder, vdd, vref, statebench.OP_NODES)
-    logs = modrun.run_all(folder, {f"noise_{n}": deck(netlist_text, op, vdd, vref, n) for n in PARTS}, workers=3)
+    modrun.run_all(folder, {f"noise_{n}": deck(netlist_text, op, vdd, vref, n) for n in PARTS})
     parts = {}
     for n, (_, _, cap) in PARTS.items():
-        m = re.search(r"(?im)^onoise_total\s*=\s*(\S+)", open(logs[f"noise_{n}"]).read())
-        if not m:
-            raise modrun.RunError(f"noise_{n}: no onoise_total in the log")
-        vrms = float(m.group(1))
-        parts[n] = cap * vrms / VSTEP * BAND * 1e18  # aF in band
+        f, (density,) = core.read_wrdata(os.path.join(folder, f"noise_{n}_spectrum.dat"), 1)
+        to_af = cap / VSTEP * BAND * 1e18
+        if n in AUTOZEROED:
+            folded = core.noise_rms(f, density, BW, fs=FS) * to_af
+            direct = core.noise_rms(f, density, F_AZ, fs=FS, f_hi=BW) * cap / VSTEP * 1e18
+            plain = core.noise_rms(f, density, F_AZ, f_hi=BW) * cap / VSTEP * 1e18
+            parts[n] = math.hypot(folded, direct)
+            print(f"noise_{n}_inband_without_autozero_af = {plain:.3f}")
+            print(f"noise_{n}_inband_af = {direct:.3f}")
+        else:
+            parts[n] = core.noise_rms(f, density, F_LO) * to_af
         print(f"noise_{n}_af = {parts[n]:.3f}")
     groups = {"electrodes": ["e1", "e2", "e3", "e4"], "feedback": ["fb_ta", "fb_tb", "fb_fa", "fb_fb"]}
     for g, names in groups.items():

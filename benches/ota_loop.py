@@ -1,16 +1,6 @@
 """Benches `ota1` and `ota2`: each OTA's differential and common-mode loop gain with its real network.
 
     python3 benches/ota_loop.py ota1|ota2
-
-The network is frozen in its P1 and P2 states (benches/statebench.py: operating point from a settled
-clocked transient of the whole modulator). Each loop is broken by Middlebrook's double injection (a
-series voltage source and a shunt current source): the differential loop at the OTA's outputs (+-1/2 on
-each), the common-mode feedback loop at the fold sinks' gates inside the OTA (it closes within the cell,
-through its SC CMFB capacitors); T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v_return/v_driven and
-Ti = i_return/i_driven.
-Prints pm_deg (worse DM phase margin of the two states), cm_pm_deg (worse CM), and for ota1 gain_db,
-the OTA's own DC gain: |T| at 1 Hz in the P1 state, where the autozero closes the OTA with beta = 1.
-(For ota2 gain_db is |T| at 1 Hz in its integrating P1 state, with its capacitive feedback.)
 """
 import os
 import sys
@@ -75,7 +65,7 @@ def main():
     op = statebench.op_points(folder, vdd, vref, statebench.OP_NODES)
     jobs = {f"{which}_{st}_{mode}": ac_deck(netlist_text, st, op, vdd, vref, which, mode, f"{which}_{st}_{mode}")
             for st in ("p1", "p2") for mode in ("dm", "cm")}
-    modrun.run_all(folder, jobs, workers=2)
+    modrun.run_all(folder, jobs)
     pms = {"dm": [], "cm": []}
     for tag in jobs:
         f, (re_, im) = core.read_wrdata(os.path.join(folder, f"{tag}.dat"), 2)

@@ -1,24 +1,10 @@
-"""The modulator's analog network frozen in one clock state, for AC and .noise benches (ota1, ota2, noise).
-
-The switched-capacitor network has nodes that touch only capacitors (summing nodes, the OTA gates behind
-Ch, the held Cint1 plates, the SC common-mode feedback node). Their operating point comes from a settled
-clocked transient of the whole modulator (read at the end of P1 and of P2), and each is held there by a
-bench-only 1e15 H inductor to a source at that value: a short at DC, whatever the gate leakage (a
-1e14-ohm resistor was tried first and gate leakage moved its node by volts), and a resonance near
-1 mHz with the picofarads on these nodes, far below the 1 Hz where the sweeps start. Where a node is the
-input of an OTA whose feedback is only capacitive in that state, the inductor runs from the OTA's output
-instead, so the OTA finds its own DC point (as the autozero does); the SC common-mode feedback is copied
-at DC the same way, by an inductor from the outputs' mean (a bench voltage-controlled source, no load)
-shifted by the transient's cmfb-to-output-mean difference. The phases are held at
-DC levels of the state; everything else is the real circuit: bias and vcm blocks, integ1, trim, integ2,
-the OTAs, the comparator's inputs, and the bench sensor with its pads.
-"""
+"""The modulator's analog network frozen in one clock state, for AC and .noise benches (ota1, ota2, noise)."""
 import os
 import re
 
 import modrun
 
-STATE_TIMES = {"p1": 45.45e-6, "p2": 45.95e-6}  # late in P1 (CLK high 45..45.5 us) and late in P2
+STATE_TIMES = {"p1": 25.45e-6, "p2": 25.95e-6}  # late in P1 (CLK high 25..25.5 us) and late in P2, 11 cycles after reset
 HOLD = "1e15"  # henry
 
 
@@ -34,11 +20,12 @@ def phase_levels(state, vdd):
     for k, v in lv.items():
         out[k] = v
         out[k + "B"] = hi - v
+    out["WIN"] = lo
     return out
 
 
 def op_points(folder, vdd, vref, nodes, tag="op"):
-    """Run the whole modulator (dC = 0, code 0) to 46 us and read each node at the end of P1 and P2.
+    """Run the whole modulator (dC = 0, code 0) to 26 us and read each node at the end of P1 and P2.
 
     Returns {state: {node: volts}}; nodes are hierarchical names such as 'xdut.sa'.
     """
@@ -49,7 +36,7 @@ def op_points(folder, vdd, vref, nodes, tag="op"):
             meas.append(f'echo "OPV {st} {n} $&{st}_{k}"')
     text = modrun.deck(tag, 0.0, 0, 31, vdd, vref, saves=tuple(f"v({n})" for n in nodes))
     text = text.replace(f"wrdata {tag}_bs.dat v(bs)", "\n".join(meas))
-    text = re.sub(r"(?m)^tran .*$", "tran 50n 46u", text)
+    text = re.sub(r"(?m)^tran .*$", "tran 50n 26u", text)
     text = re.sub(rf"(?m)^wrdata {tag}_nodes\.dat .*$", "", text)
     log = modrun.run(folder, tag, text)
     vals = {st: {} for st in STATE_TIMES}
@@ -129,10 +116,10 @@ def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False):
         "xs e1 e2 e3 e4 pm 0 sensor dc=0",
         "xint1 vdd 0 vref pm e1 e2 e3 e4 sa sb ga gb n1p n1n P1 P1B P2 P2B P1E P1EB S2P S2PB S2N S2NB RST RSTB integ1_h",
         "xota1 vdd 0 ga gb o1p o1n iota1 pm P1 P1B P2 P2B ota_h1",
-        "xtrim vdd 0 vref pm sa sb P1 P2B trim0 trim1 trim2 trim3 trim4 trim5 trim",
+        "xtrim vdd 0 vref pm sa sb P1 P1B P2 P2B trim0 trim1 trim2 trim3 trim4 trim5 trim",
         "xint2 vdd 0 vref pm n1p n1n xa xb n2p n2n P1 P1B P2 P2B P2E P2EB S1P S1PB S1N S1NB RST RSTB integ2",
         "xota2 vdd 0 xb xa o2p o2n iota2 pm P1 P1B P2 P2B ota_h2",
-        "xcmp vdd 0 n2p n2n LAT rstn y yb bs comparator",
+        "xcmp vdd 0 n2p n2n LAT rstn WIN y yb bs comparator",
         "Cbs bs 0 50f",
     ]
     for k in (1, 2):

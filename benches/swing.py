@@ -1,10 +1,4 @@
-"""Bench `swing`: peak v1 and v2 a side with the input at +0.4 pF (0.8 of full scale), trim code 0.
-
-The second review's case 3: the loop equations at x = 0.8 settle into a 20-cycle orbit with v2 peaking
-at 9.1 units (0.273 V a side with the first-cut capacitors). With Cint1 = 10 pF, Cint2 = Cs2 = 4 pF a unit
-is 30 mV differential, so v2 should stay near 0.14 V a side. Runs 140 bits; peaks are taken from bit 20
-on (v1 from the Cint1 output plates, v2 from OTA2's outputs), half the differential swing.
-"""
+"""Bench `swing`: peak v1 and v2 a side with the input at +0.4 pF (0.8 of full scale), trim code 0."""
 import os
 import sys
 
@@ -12,7 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modrun  # noqa: E402
 from meas import modulator  # noqa: E402
 
-NBITS = 140
+# the loop's orbit at 0.4 pF is about 20 cycles: three of them after settling
+NBITS = 80
 DC_PF = 0.4
 SAVES = ("v(bs)",) + modulator.SWING_NODES
 

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -10 -80 140 {}
-L 4 80 -10 80 140 {}
+L 4 -80 150 80 150 {}
+L 4 -80 -10 -80 150 {}
+L 4 80 -10 80 150 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
 L 4 -100 10 -80 10 {}
 T {VDD} -75 4 0 0 0.15 0.15 {}
@@ -29,6 +29,9 @@ T {LAT} -75 64 0 0 0.15 0.15 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=RSTN dir=in}
 L 4 -100 90 -80 90 {}
 T {RSTN} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=WIN dir=in}
+L 4 -100 130 -80 130 {}
+T {WIN} -75 124 0 0 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=Y dir=out}
 L 4 100 10 80 10 {}
 T {Y} 75 4 0 1 0.15 0.15 {}
@@ -39,4 +42,4 @@ B 5 97.5 47.5 102.5 52.5 {name=BS dir=out}
 L 4 100 50 80 50 {}
 T {BS} 75 44 0 1 0.15 0.15 {}
 T {@symname} -40 50.0 0 0 0.25 0.25 {}
-T {@name} -40 145 0 0 0.2 0.2 {}
+T {@name} -40 155 0 0 0.2 0.2 {}

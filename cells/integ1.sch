@@ -31,25 +31,25 @@ C {ipin.sym} -600 0 0 0 {name=p23 lab=S2N}
 C {ipin.sym} -600 20 0 0 {name=p24 lab=S2NB}
 C {ipin.sym} -600 40 0 0 {name=p25 lab=RST}
 C {ipin.sym} -600 60 0 0 {name=p26 lab=RSTB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPE1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPVE1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=E1}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=P1B}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=VREF}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
 T {E1 to VREF in P1: 3.5 pF settles in << 480 ns at ss_cold (Ron ~1 kohm)} -60 -352 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -400 0 0 {name=MPE3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -400 0 0 {name=MPVE3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -370 0 1 {name=l5 lab=E3}
 C {lab_pin.sym} 400 -400 0 0 {name=l6 lab=P1B}
 C {lab_pin.sym} 440 -430 0 1 {name=l7 lab=VREF}
 C {lab_pin.sym} 440 -400 0 1 {name=l8 lab=VDD}
 T {as MPE1} 360 -352 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -400 0 0 {name=MNE2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -400 0 0 {name=MNGE2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -430 0 1 {name=l9 lab=E2}
 C {lab_pin.sym} 820 -400 0 0 {name=l10 lab=P1}
 C {lab_pin.sym} 860 -370 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 860 -400 0 1 {name=l12 lab=VSS}
 T {E2 to VSS in P1: Ron ~1 kohm at ss_cold} 780 -352 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -400 0 0 {name=MNE4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -400 0 0 {name=MNGE4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -430 0 1 {name=l13 lab=E4}
 C {lab_pin.sym} 1240 -400 0 0 {name=l14 lab=P1}
 C {lab_pin.sym} 1280 -370 0 1 {name=l15 lab=VSS}
@@ -143,64 +143,6 @@ C {lab_pin.sym} 440 410 0 1 {name=l77 lab=OUTP}
 C {lab_pin.sym} 400 380 0 0 {name=l78 lab=P1EB}
 C {lab_pin.sym} 440 350 0 1 {name=l79 lab=GB}
 C {lab_pin.sym} 440 380 0 1 {name=l80 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 380 0 0 {name=CHA0 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 350 0 1 {name=l81 lab=GA}
-C {lab_pin.sym} 840 410 0 1 {name=l82 lab=SA}
-T {Ch unit 2 pF (4 a side = 8 pF); bottom plate on the summing node} 780 428 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 380 0 0 {name=CHA1 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 350 0 1 {name=l83 lab=GA}
-C {lab_pin.sym} 1260 410 0 1 {name=l84 lab=SA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 380 0 0 {name=CHA2 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 350 0 1 {name=l85 lab=GA}
-C {lab_pin.sym} 1680 410 0 1 {name=l86 lab=SA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 380 0 0 {name=CHA3 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 350 0 1 {name=l87 lab=GA}
-C {lab_pin.sym} 2100 410 0 1 {name=l88 lab=SA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=CHB0 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 610 0 1 {name=l89 lab=GB}
-C {lab_pin.sym} 0 670 0 1 {name=l90 lab=SB}
-T {Ch unit 2 pF (4 a side = 8 pF); bottom plate on the summing node} -60 688 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 640 0 0 {name=CHB1 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 610 0 1 {name=l91 lab=GB}
-C {lab_pin.sym} 420 670 0 1 {name=l92 lab=SB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 640 0 0 {name=CHB2 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 610 0 1 {name=l93 lab=GB}
-C {lab_pin.sym} 840 670 0 1 {name=l94 lab=SB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 640 0 0 {name=CHB3 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 610 0 1 {name=l95 lab=GB}
-C {lab_pin.sym} 1260 670 0 1 {name=l96 lab=SB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 640 0 0 {name=CIA0 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 610 0 1 {name=l97 lab=CA}
-C {lab_pin.sym} 1680 670 0 1 {name=l98 lab=SA}
-T {Cint1 unit 2 pF (5 a side = 10 pF: halves v1 swing, review case)} 1620 688 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 640 0 0 {name=CIA1 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 610 0 1 {name=l99 lab=CA}
-C {lab_pin.sym} 2100 670 0 1 {name=l100 lab=SA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIA2 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 1 {name=l101 lab=CA}
-C {lab_pin.sym} 0 930 0 1 {name=l102 lab=SA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 900 0 0 {name=CIA3 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l103 lab=CA}
-C {lab_pin.sym} 420 930 0 1 {name=l104 lab=SA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 900 0 0 {name=CIA4 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 870 0 1 {name=l105 lab=CA}
-C {lab_pin.sym} 840 930 0 1 {name=l106 lab=SA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 900 0 0 {name=CIB0 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 870 0 1 {name=l107 lab=CB}
-C {lab_pin.sym} 1260 930 0 1 {name=l108 lab=SB}
-T {Cint1 unit 2 pF (5 a side = 10 pF: halves v1 swing, review case)} 1200 948 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 900 0 0 {name=CIB1 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 870 0 1 {name=l109 lab=CB}
-C {lab_pin.sym} 1680 930 0 1 {name=l110 lab=SB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=CIB2 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 870 0 1 {name=l111 lab=CB}
-C {lab_pin.sym} 2100 930 0 1 {name=l112 lab=SB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1160 0 0 {name=CIB3 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1130 0 1 {name=l113 lab=CB}
-C {lab_pin.sym} 0 1190 0 1 {name=l114 lab=SB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1160 0 0 {name=CIB4 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1130 0 1 {name=l115 lab=CB}
-C {lab_pin.sym} 420 1190 0 1 {name=l116 lab=SB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1160 0 0 {name=MNCA L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1130 0 1 {name=l117 lab=CA}
 C {lab_pin.sym} 820 1160 0 0 {name=l118 lab=P2}
@@ -245,21 +187,13 @@ C {lab_pin.sym} 1280 1450 0 1 {name=l145 lab=CB}
 C {lab_pin.sym} 1240 1420 0 0 {name=l146 lab=RSTB}
 C {lab_pin.sym} 1280 1390 0 1 {name=l147 lab=SB}
 C {lab_pin.sym} 1280 1420 0 1 {name=l148 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1420 0 0 {name=CFA model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1390 0 1 {name=l149 lab=TA}
-C {lab_pin.sym} 1680 1450 0 1 {name=l150 lab=FA}
-T {Cfb1a 0.25 pF: far plate FA swings VREF -> VCM, near plate TA on the summing node} 1620 1468 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1420 0 0 {name=CFB model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1390 0 1 {name=l151 lab=TB}
-C {lab_pin.sym} 2100 1450 0 1 {name=l152 lab=FB}
-T {Cfb1b 0.25 pF: its plate FB swings VSS -> VCM} 2040 1468 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MPFA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MPVFA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1710 0 1 {name=l153 lab=FA}
 C {lab_pin.sym} -20 1680 0 0 {name=l154 lab=P1B}
 C {lab_pin.sym} 20 1650 0 1 {name=l155 lab=VREF}
 C {lab_pin.sym} 20 1680 0 1 {name=l156 lab=VDD}
 T {FA to VREF in P1 (0.25 pF)} -60 1728 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1680 0 0 {name=MNFB L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1680 0 0 {name=MNGFB L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1650 0 1 {name=l157 lab=FB}
 C {lab_pin.sym} 400 1680 0 0 {name=l158 lab=P1}
 C {lab_pin.sym} 440 1710 0 1 {name=l159 lab=VSS}
@@ -353,51 +287,129 @@ C {lab_pin.sym} 2120 2230 0 1 {name=l221 lab=TB}
 C {lab_pin.sym} 2080 2200 0 0 {name=l222 lab=S2NB}
 C {lab_pin.sym} 2120 2170 0 1 {name=l223 lab=SA}
 C {lab_pin.sym} 2120 2200 0 1 {name=l224 lab=VDD}
-C {capa.sym} 0 2460 0 0 {name=CWSA m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2430 0 1 {name=l225 lab=SA}
-C {lab_pin.sym} 0 2490 0 1 {name=l226 lab=VSS}
-T {wire load estimate} -60 2508 0 0 0.18 0.18 {}
-C {capa.sym} 420 2460 0 0 {name=CWSB m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 2430 0 1 {name=l227 lab=SB}
-C {lab_pin.sym} 420 2490 0 1 {name=l228 lab=VSS}
-T {wire load estimate} 360 2508 0 0 0.18 0.18 {}
-C {capa.sym} 840 2460 0 0 {name=CWGA m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 2430 0 1 {name=l229 lab=GA}
-C {lab_pin.sym} 840 2490 0 1 {name=l230 lab=VSS}
-T {wire load estimate} 780 2508 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2460 0 0 {name=CWGB m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 2430 0 1 {name=l231 lab=GB}
-C {lab_pin.sym} 1260 2490 0 1 {name=l232 lab=VSS}
-T {wire load estimate} 1200 2508 0 0 0.18 0.18 {}
-C {capa.sym} 1680 2460 0 0 {name=CWCA m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 2430 0 1 {name=l233 lab=CA}
-C {lab_pin.sym} 1680 2490 0 1 {name=l234 lab=VSS}
-T {wire load estimate} 1620 2508 0 0 0.18 0.18 {}
-C {capa.sym} 2100 2460 0 0 {name=CWCB m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 2430 0 1 {name=l235 lab=CB}
-C {lab_pin.sym} 2100 2490 0 1 {name=l236 lab=VSS}
-T {wire load estimate} 2040 2508 0 0 0.18 0.18 {}
-C {capa.sym} 0 2720 0 0 {name=CWTA m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2690 0 1 {name=l237 lab=TA}
-C {lab_pin.sym} 0 2750 0 1 {name=l238 lab=VSS}
-T {wire load estimate} -60 2768 0 0 0.18 0.18 {}
-C {capa.sym} 420 2720 0 0 {name=CWTB m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 2690 0 1 {name=l239 lab=TB}
-C {lab_pin.sym} 420 2750 0 1 {name=l240 lab=VSS}
-T {wire load estimate} 360 2768 0 0 0.18 0.18 {}
-C {capa.sym} 840 2720 0 0 {name=CWFA m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 2690 0 1 {name=l241 lab=FA}
-C {lab_pin.sym} 840 2750 0 1 {name=l242 lab=VSS}
-T {wire load estimate} 780 2768 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2720 0 0 {name=CWFB m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 2690 0 1 {name=l243 lab=FB}
-C {lab_pin.sym} 1260 2750 0 1 {name=l244 lab=VSS}
-T {wire load estimate} 1200 2768 0 0 0.18 0.18 {}
-C {capa.sym} 1680 2720 0 0 {name=CWOUTP m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 2690 0 1 {name=l245 lab=OUTP}
-C {lab_pin.sym} 1680 2750 0 1 {name=l246 lab=VSS}
-T {wire load estimate} 1620 2768 0 0 0.18 0.18 {}
-C {capa.sym} 2100 2720 0 0 {name=CWOUTN m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 2690 0 1 {name=l247 lab=OUTN}
-C {lab_pin.sym} 2100 2750 0 1 {name=l248 lab=VSS}
-T {wire load estimate} 2040 2768 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2460 0 0 {name=CHA0 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2430 0 1 {name=l1000 lab=GA}
+C {lab_pin.sym} 0 2490 0 1 {name=l1001 lab=SA}
+T {ch unit 1 pf, 8 a side (8 pf); bottom plate on sa} -60 2508 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2460 0 0 {name=CHA1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 1 {name=l1002 lab=GA}
+C {lab_pin.sym} 420 2490 0 1 {name=l1003 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2460 0 0 {name=CHA2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2430 0 1 {name=l1004 lab=GA}
+C {lab_pin.sym} 840 2490 0 1 {name=l1005 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2460 0 0 {name=CHA3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2430 0 1 {name=l1006 lab=GA}
+C {lab_pin.sym} 1260 2490 0 1 {name=l1007 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2460 0 0 {name=CHA4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2430 0 1 {name=l1008 lab=GA}
+C {lab_pin.sym} 1680 2490 0 1 {name=l1009 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2460 0 0 {name=CHA5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2430 0 1 {name=l1010 lab=GA}
+C {lab_pin.sym} 2100 2490 0 1 {name=l1011 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2720 0 0 {name=CHA6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2690 0 1 {name=l1012 lab=GA}
+C {lab_pin.sym} 0 2750 0 1 {name=l1013 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2720 0 0 {name=CHA7 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2690 0 1 {name=l1014 lab=GA}
+C {lab_pin.sym} 420 2750 0 1 {name=l1015 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2720 0 0 {name=CHB0 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2690 0 1 {name=l1016 lab=GB}
+C {lab_pin.sym} 840 2750 0 1 {name=l1017 lab=SB}
+T {ch unit 1 pf, 8 a side; bottom plate on sb} 780 2768 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2720 0 0 {name=CHB1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2690 0 1 {name=l1018 lab=GB}
+C {lab_pin.sym} 1260 2750 0 1 {name=l1019 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2720 0 0 {name=CHB2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2690 0 1 {name=l1020 lab=GB}
+C {lab_pin.sym} 1680 2750 0 1 {name=l1021 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2720 0 0 {name=CHB3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2690 0 1 {name=l1022 lab=GB}
+C {lab_pin.sym} 2100 2750 0 1 {name=l1023 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2980 0 0 {name=CHB4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2950 0 1 {name=l1024 lab=GB}
+C {lab_pin.sym} 0 3010 0 1 {name=l1025 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2980 0 0 {name=CHB5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2950 0 1 {name=l1026 lab=GB}
+C {lab_pin.sym} 420 3010 0 1 {name=l1027 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2980 0 0 {name=CHB6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2950 0 1 {name=l1028 lab=GB}
+C {lab_pin.sym} 840 3010 0 1 {name=l1029 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2980 0 0 {name=CHB7 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2950 0 1 {name=l1030 lab=GB}
+C {lab_pin.sym} 1260 3010 0 1 {name=l1031 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2980 0 0 {name=CIA0 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2950 0 1 {name=l1032 lab=CA}
+C {lab_pin.sym} 1680 3010 0 1 {name=l1033 lab=SA}
+T {cint1 unit 1 pf, 10 a side (10 pf keeps v1 in its window); bottom plate on sa} 1620 3028 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2980 0 0 {name=CIA1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2950 0 1 {name=l1034 lab=CA}
+C {lab_pin.sym} 2100 3010 0 1 {name=l1035 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3240 0 0 {name=CIA2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3210 0 1 {name=l1036 lab=CA}
+C {lab_pin.sym} 0 3270 0 1 {name=l1037 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3240 0 0 {name=CIA3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3210 0 1 {name=l1038 lab=CA}
+C {lab_pin.sym} 420 3270 0 1 {name=l1039 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3240 0 0 {name=CIA4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 3210 0 1 {name=l1040 lab=CA}
+C {lab_pin.sym} 840 3270 0 1 {name=l1041 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 3240 0 0 {name=CIA5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3210 0 1 {name=l1042 lab=CA}
+C {lab_pin.sym} 1260 3270 0 1 {name=l1043 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3240 0 0 {name=CIA6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3210 0 1 {name=l1044 lab=CA}
+C {lab_pin.sym} 1680 3270 0 1 {name=l1045 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3240 0 0 {name=CIA7 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3210 0 1 {name=l1046 lab=CA}
+C {lab_pin.sym} 2100 3270 0 1 {name=l1047 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3500 0 0 {name=CIA8 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3470 0 1 {name=l1048 lab=CA}
+C {lab_pin.sym} 0 3530 0 1 {name=l1049 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3500 0 0 {name=CIA9 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3470 0 1 {name=l1050 lab=CA}
+C {lab_pin.sym} 420 3530 0 1 {name=l1051 lab=SA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3500 0 0 {name=CIB0 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 3470 0 1 {name=l1052 lab=CB}
+C {lab_pin.sym} 840 3530 0 1 {name=l1053 lab=SB}
+T {cint1 unit 1 pf, 10 a side; bottom plate on sb} 780 3548 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 3500 0 0 {name=CIB1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3470 0 1 {name=l1054 lab=CB}
+C {lab_pin.sym} 1260 3530 0 1 {name=l1055 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3500 0 0 {name=CIB2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3470 0 1 {name=l1056 lab=CB}
+C {lab_pin.sym} 1680 3530 0 1 {name=l1057 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3500 0 0 {name=CIB3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3470 0 1 {name=l1058 lab=CB}
+C {lab_pin.sym} 2100 3530 0 1 {name=l1059 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3760 0 0 {name=CIB4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3730 0 1 {name=l1060 lab=CB}
+C {lab_pin.sym} 0 3790 0 1 {name=l1061 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3760 0 0 {name=CIB5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3730 0 1 {name=l1062 lab=CB}
+C {lab_pin.sym} 420 3790 0 1 {name=l1063 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3760 0 0 {name=CIB6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 3730 0 1 {name=l1064 lab=CB}
+C {lab_pin.sym} 840 3790 0 1 {name=l1065 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 3760 0 0 {name=CIB7 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3730 0 1 {name=l1066 lab=CB}
+C {lab_pin.sym} 1260 3790 0 1 {name=l1067 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3760 0 0 {name=CIB8 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3730 0 1 {name=l1068 lab=CB}
+C {lab_pin.sym} 1680 3790 0 1 {name=l1069 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3760 0 0 {name=CIB9 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3730 0 1 {name=l1070 lab=CB}
+C {lab_pin.sym} 2100 3790 0 1 {name=l1071 lab=SB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4020 0 0 {name=CFA0 model=cap_mim_m3_1 W=7.63 L=7.63 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3990 0 1 {name=l1072 lab=TA}
+C {lab_pin.sym} 0 4050 0 1 {name=l1073 lab=FA}
+T {cfb1a 2 x 7.63 um = 2 x 122 ff: the drawn cell adds ~20 ff of wiring between fa and ta and ~5% to cint1, which centres cfb1/cint1 on 0.025 over the cap corners (integ1_alone, extracted). plate fa swings vref -> vcm, ta meets the summing node} -60 4068 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4020 0 0 {name=CFA1 model=cap_mim_m3_1 W=7.63 L=7.63 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3990 0 1 {name=l1074 lab=TA}
+C {lab_pin.sym} 420 4050 0 1 {name=l1075 lab=FA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 4020 0 0 {name=CFB0 model=cap_mim_m3_1 W=7.63 L=7.63 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 3990 0 1 {name=l1076 lab=TB}
+C {lab_pin.sym} 840 4050 0 1 {name=l1077 lab=FB}
+T {cfb1b as cfb1a: plate fb swings vss -> vcm} 780 4068 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 4020 0 0 {name=CFB1 model=cap_mim_m3_1 W=7.63 L=7.63 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3990 0 1 {name=l1078 lab=TB}
+C {lab_pin.sym} 1260 4050 0 1 {name=l1079 lab=FB}

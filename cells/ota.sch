@@ -346,40 +346,3 @@ C {lab_pin.sym} 2220 1270 0 0 {name=l234 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 2260 1240 0 1 {name=l235 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2260 1270 0 1 {name=l236 sig_type=std_logic lab=VDD}
 T {S*: CMFB transmission gates, lvt W=1 (n L=0.15, p L=0.35): conduct at 0.6..0.9 V at ss/1.62 V; Ron << 100 kohm (tau << 500 ns with 0.25 pF); set A (SA*) refreshes CRA to VCMR/IB in P1 and joins the outputs/CMFB node in P2, set B (SB*) the opposite} 0 820 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1470 0 1 {name=l237 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1530 0 1 {name=l238 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 1500 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1470 0 1 {name=l239 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 200 1530 0 1 {name=l240 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 1500 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1470 0 1 {name=l241 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 400 1530 0 1 {name=l242 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 1500 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1470 0 1 {name=l243 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 600 1530 0 1 {name=l244 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 1500 0 0 {name=CW5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1470 0 1 {name=l245 sig_type=std_logic lab=pp}
-C {lab_pin.sym} 800 1530 0 1 {name=l246 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 1500 0 0 {name=CW6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1470 0 1 {name=l247 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 1000 1530 0 1 {name=l248 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 1500 0 0 {name=CW7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1470 0 1 {name=l249 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1200 1530 0 1 {name=l250 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1500 0 0 {name=CW8 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1470 0 1 {name=l251 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1400 1530 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 1500 0 0 {name=CW9 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1470 0 1 {name=l253 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1600 1530 0 1 {name=l254 sig_type=std_logic lab=VSS}
-C {capa.sym} 1800 1500 0 0 {name=CW10 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1470 0 1 {name=l255 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1800 1530 0 1 {name=l256 sig_type=std_logic lab=VSS}
-C {capa.sym} 2000 1500 0 0 {name=CW11 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1470 0 1 {name=l257 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2000 1530 0 1 {name=l258 sig_type=std_logic lab=VSS}
-C {capa.sym} 2200 1500 0 0 {name=CW12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 1470 0 1 {name=l259 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2200 1530 0 1 {name=l260 sig_type=std_logic lab=VSS}
-T {CW*: wire load estimate (route length of each net)} 0 1560 0 0 0.2 0.2 {}

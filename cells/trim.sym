@@ -7,51 +7,57 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 280 100 280 {}
-L 4 -100 -20 -100 280 {}
-L 4 100 -20 100 280 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -120 0 -100 0 {}
-T {VDD} -95 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -120 20 -100 20 {}
-T {VSS} -95 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VREF dir=inout}
-L 4 -120 40 -100 40 {}
-T {VREF} -95 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VCM dir=inout}
-L 4 -120 60 -100 60 {}
-T {VCM} -95 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=SA dir=inout}
-L 4 -120 80 -100 80 {}
-T {SA} -95 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=SB dir=inout}
-L 4 -120 100 -100 100 {}
-T {SB} -95 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=P1 dir=in}
-L 4 -120 120 -100 120 {}
-T {P1} -95 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=P2B dir=in}
-L 4 -120 140 -100 140 {}
-T {P2B} -95 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=TRIM0 dir=in}
-L 4 -120 160 -100 160 {}
-T {TRIM0} -95 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=TRIM1 dir=in}
-L 4 -120 180 -100 180 {}
-T {TRIM1} -95 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=TRIM2 dir=in}
-L 4 -120 200 -100 200 {}
-T {TRIM2} -95 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=TRIM3 dir=in}
-L 4 -120 220 -100 220 {}
-T {TRIM3} -95 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=TRIM4 dir=in}
-L 4 -120 240 -100 240 {}
-T {TRIM4} -95 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=TRIM5 dir=in}
-L 4 -120 260 -100 260 {}
-T {TRIM5} -95 254 0 0 0.15 0.15 {}
-T {@symname} -60 -40 0 0 0.25 0.25 {}
-T {@name} -60 285 0 0 0.2 0.2 {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 330 80 330 {}
+L 4 -80 -10 -80 330 {}
+L 4 80 -10 80 330 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+L 4 -100 10 -80 10 {}
+T {VDD} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+L 4 -100 30 -80 30 {}
+T {VSS} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VREF dir=inout}
+L 4 -100 50 -80 50 {}
+T {VREF} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=VCM dir=inout}
+L 4 -100 70 -80 70 {}
+T {VCM} -75 64 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=SA dir=inout}
+L 4 -100 90 -80 90 {}
+T {SA} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=SB dir=inout}
+L 4 -100 110 -80 110 {}
+T {SB} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=P1 dir=in}
+L 4 -100 130 -80 130 {}
+T {P1} -75 124 0 0 0.15 0.15 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=P1B dir=in}
+L 4 -100 150 -80 150 {}
+T {P1B} -75 144 0 0 0.15 0.15 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=P2 dir=in}
+L 4 -100 170 -80 170 {}
+T {P2} -75 164 0 0 0.15 0.15 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=P2B dir=in}
+L 4 -100 190 -80 190 {}
+T {P2B} -75 184 0 0 0.15 0.15 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=TRIM0 dir=in}
+L 4 -100 210 -80 210 {}
+T {TRIM0} -75 204 0 0 0.15 0.15 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=TRIM1 dir=in}
+L 4 -100 230 -80 230 {}
+T {TRIM1} -75 224 0 0 0.15 0.15 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=TRIM2 dir=in}
+L 4 -100 250 -80 250 {}
+T {TRIM2} -75 244 0 0 0.15 0.15 {}
+B 5 -102.5 267.5 -97.5 272.5 {name=TRIM3 dir=in}
+L 4 -100 270 -80 270 {}
+T {TRIM3} -75 264 0 0 0.15 0.15 {}
+B 5 -102.5 287.5 -97.5 292.5 {name=TRIM4 dir=in}
+L 4 -100 290 -80 290 {}
+T {TRIM4} -75 284 0 0 0.15 0.15 {}
+B 5 -102.5 307.5 -97.5 312.5 {name=TRIM5 dir=in}
+L 4 -100 310 -80 310 {}
+T {TRIM5} -75 304 0 0 0.15 0.15 {}
+T {@symname} -40 50.0 0 0 0.25 0.25 {}
+T {@name} -40 335 0 0 0.2 0.2 {}

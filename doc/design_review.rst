@@ -1,37 +1,140 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Three cases found by reading the plan and the specification. Each was checked by the shortest
-simulation that shows it; the outcome and where the project keeps it stand under each.
+The plan was read twice before and after the first circuit, by reviewers who had only the
+requirements and the plan, and once more against the specification (cases S1 to S3). Every case
+below was checked against the plan, the kit's models or a short simulation before the plan changed.
+No limit was eased. Severity is *high* where a binding row would fail, *medium* where a figure would
+be wrong or a check would pass a broken circuit, and *low* where only cost or margin suffers.
 
-1. A start-up bench that passes a dead bias
--------------------------------------------
-Held for the plan. A bench that times each bias current against its *own* final value passes a
-beta multiplier that stays at zero current: the final value is then leakage, reached at once. A fast
-(10 us) supply ramp also kicks a weak start-up circuit through its gate capacitances, which a supply
-rising over milliseconds does not.
+The "test or run" column names the bench or test that keeps the case closed. Figures are in the
+README's table of results, each with the run that made it.
 
-In the project: ``benches/startup.sp`` starts from discharged nodes, judges every output current
-against the *live* operating point of the same corner (an ``op`` from the live state), and runs a
-2 ms supply ramp beside the 10 us one. ``start_us`` and ``start_slow_us`` are printed as far beyond the
-limit when a current never reaches the live value; ``final_err_pct`` compares final and live currents.
-The project's own rows ``startup_slow_ramp`` and ``startup_live_match`` keep the case.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
 
-2. The trim's last comparison looked at the wrong neighbour
------------------------------------------------------------
-Held for the plan. A successive-approximation search keeps a bit while the reading keeps its sign, so
-it ends at or below the ideal magnitude; the neighbour towards zero is then always the worse one, and
-the result can be a whole step off (up to 12.1 fF at the high MIM corner). The rule for the procedure:
-compare the final code with the neighbour one step *larger* in magnitude (limited to 31) and keep the
-smaller absolute reading; test imbalances just below a whole number of steps. The trim procedure is
-not built yet; the case stands in ``signoff/pending`` until it is.
-
-3. The second integrator left its window inside the stated input range
-----------------------------------------------------------------------
-Held for the plan. The loop equations at x = 0.8 of full scale (0.4 pF), from v1 = -1.0 and
-v2 = -1.9 units, settle into a 20-cycle orbit with v2 peaking at 9.1 units: with Cint1 = 5 pF and
-Cint2 = 2 pF (0.06 V a unit) that is 0.273 V a side, beyond OTA2's window. Fixed: Cint1 = 10 pF,
-Cint2 = 4 pF and Cs2 = 4 pF (Cfb2 stays 0.1 pF), which halves both swings (0.03 V a unit, 0.137 V a
-side at x = 0.8) and keeps b2 = a1 a2 and the ratio of 2.5. The static and sine benches print peak v1
-and v2 a side on transistors. The model's output limits belong to the model, which is not built yet;
-that part of the case stands in ``signoff/pending``.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Full scale twice the specification's: 0.5 pF a side precharged from VREF and VSS balances the
+       loop at dC = 1.0 pF, so every fF figure reads half its size (gain 0.5).
+     - high
+     - dC = C1 - C2 - C3 + C4 kept; feedback pair 0.25 pF a side; one 10 fF trim unit on one node is
+       one step.
+     - ``gain`` row at every corner (``static``)
+   * - R2
+     - The autozero error on Ch reaches the input times C_SA/Ch: with Ch = 2 pF at ss_hot the noise is
+       ~105 aF against 100 aF.
+     - high
+     - Ch = 8 pF a side (at least the ~8 pF on SA).
+     - ``noise`` row at every corner, each contribution printed (estimate)
+   * - R3
+     - v1 and v2 left the OTA window (0.273 V a side at 0.4 pF with Cint2 = 2 pF).
+     - high
+     - Cint1 = 10 pF, Cint2 = Cs2 = 4 pF, Cfb2 = 0.1 pF: 0.03 V a unit.
+     - ``swing_v1`` and ``swing_v2`` rows; ``static`` and ``sine`` print the peaks
+   * - R4
+     - AC and .noise benches had no operating point: nodes that touch only capacitors make .op
+       singular or land at a rail.
+     - high
+     - Operating point from a settled clocked transient, capacitor-only nodes held there by
+       bench-only elements far below 1 Hz.
+     - ``ota1``, ``ota2``, ``noise`` at every corner, no transient-op fallback in their logs
+   * - R5
+     - Mid-rail switches go dead at ss, 1.62 V, -40 C: an NMOS at 0.8 V sees ~0.8 V of raised
+       threshold, the PMOS ~0.9 V.
+     - high
+     - lvt transmission gates on every 0.6 V node and OTA output.
+     - ``switches`` bench at the crossings (``make crossings``, doc/crossings.md); ``linearity`` at
+       ss_cold
+   * - R6
+     - The successive-approximation search truncates: 17.77 steps end at 17 and leave 9.3 fF on the
+       cap-high die.
+     - high
+     - A final reading of the neighbour one step larger in magnitude, keeping the smaller.
+     - ``trim_convergence`` row (``trim_search``); tests/test_trim.py (215 fF on 12.1 fF steps
+       ends at 18)
+   * - R7
+     - A stuck or saturated reading passes: with RSTN low every word reads -125^3 and the search
+       returns code -31.
+     - medium
+     - Garbled, railed or out-of-range readings fail; the final reading must lie within one step of
+       zero; the step fitted over all readings must lie within 5 to 20 fF, so a stuck output fails.
+     - tests/test_trim.py, one case for every kind of garbled reading
+   * - R8
+     - Input at and beyond full scale overloads the loop (0.5 pF is 1.13 FS on the cap-low die).
+     - medium
+     - Stable input stated (about +-0.4 pF); recovery measured, a detector only if the loop does not
+       recover alone.
+     - ``overload_recovery`` row at ff_cold
+   * - R9
+     - No room for the spread of a 20-sample 3 sigma in the offset budget.
+     - medium
+     - Systematic <= 5 fF, mismatch 3 sigma <= 10 fF, >= 2 fF kept for the layout.
+     - ``offset_untrimmed`` row, 20 fixed seeds at tt
+   * - R10
+     - CI time would not fit: ~22,600 cycles at ~1 s a simulated microsecond.
+     - medium
+     - Records sized to their figures; information-only runs are make targets.
+     - core time printed by ``.ci/run`` (``benches/coretime.py``)
+   * - R11
+     - Record sizes alone do not bring CI within 200 core-minutes (~10,000 cycles at 2 s).
+     - medium
+     - Leaner phase generator, benches run one simulation at a time under signoff, offset on a
+       2 x 32 window with its quantisation stated, swing and overload only at their bounding corners.
+     - ``ci_core_time`` (signoff/pending until the printed sum fits)
+   * - R12
+     - Sine segments that each start from reset hold no valid filtered sample.
+     - medium
+     - One 1200-bit record; only words wholly after bit 100 are fitted; idd over the same span.
+     - ``sine`` prints its fitted span
+   * - R13
+     - The capacitor arrays cannot be drawn: the kit's MIM generator clamps a side to 30 um, so
+       2 pF units shrink to 1.82 pF.
+     - high
+     - 1 pF units (Cint1 10, Ch 8 a side), Cfb1 2 x 7.63 um units a side ABBA with dummies (sized
+       with the drawn cell's wiring across them, so that Cfb1/Cint1 is 0.025 at tt); the layout
+       script stops on a clamp.
+     - DRC and LVS of ``integ1`` and its ``integ1_ratio`` row (``signoff/integ1.toml``); ``gain``
+       at ff_cold (cap low)
+   * - R14
+     - An identical-bits detector at 16 bits trips inside the range (mean runs of ~22 ones at
+       0.4 pF on the cap-low die).
+     - medium
+     - No detector while the loop recovers alone within 200 cycles; any threshold >= 2x the longest
+       in-range run.
+     - ``overload_recovery`` row
+   * - R15
+     - The recovery count measured the filter: a 2 x 64 window prints 116 cycles for an instant
+       recovery.
+     - medium
+     - The loop's recovery (last cycle v1 or v2 beyond 0.13 V a side) is judged, and the window's
+       fill is not counted.
+     - ``static`` at ff_cold runs the overload record and prints ``loop_recovery_cycles`` (the
+       window's fill was printed apart until the
+       record was cut to 140 bits after the return)
+   * - S1
+     - A start-up bench that times each current against its own final value passes a dead bias; a
+       10 us ramp kicks a start-up circuit that a 2 ms ramp does not.
+     - high
+     - Currents judged against the live operating point; a 2 ms ramp beside the 10 us one.
+     - ``startup_slow_ramp``, ``startup_live_match``; planted fault ``startup_gate_on_nb``
+   * - S2
+     - The trim's last comparison looked at the neighbour towards zero, always the worse one, and
+       could leave a whole step (12.1 fF).
+     - high
+     - Compare with the neighbour one step larger in magnitude; test imbalances just below a whole
+       number of steps.
+     - tests/test_trim.py (steps of 8.2, 10 and 12.1 fF, both signs, 0.2 step either side of a whole
+       number); ``trim_convergence`` row
+   * - S3
+     - At 0.4 pF the loop settles into a 20-cycle orbit with v2 at 9.1 units, 0.273 V a side with
+       the first capacitors.
+     - high
+     - Capacitors as R3 (0.137 V a side at 0.4 pF).
+     - ``swing_v2`` row; the model clips v1 and v2 at OTA1's and OTA2's swing from their block
+       runs (``model`` bench)

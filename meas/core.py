@@ -165,6 +165,34 @@ def rss(parts):
     return float(math.sqrt(sum(v * v for v in vals)))
 
 
+def noise_rms(f, density, f_lo, fs=None, f_hi=None):
+    """rms of a noise density (per root hertz) integrated from f_lo up (to f_hi if given).
+
+    With fs, the density below fs is weighted by the autozero's transfer |2 sin(pi f / fs)|^2, which
+    takes out the low-frequency part held on Ch and subtracted in the next phase.
+    """
+    f = _finite("frequency", f)
+    density = _finite("density", density)
+    if f.shape != density.shape or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise MeasError("noise spectrum: frequency and density differ in length or frequency does not rise")
+    if np.any(density < 0) or f[0] <= 0:
+        raise MeasError("noise spectrum: negative density or a frequency at or below zero")
+    if not f[0] <= f_lo < f[-1]:
+        raise MeasError(f"noise spectrum: {f_lo:g} Hz lies outside {f[0]:g} .. {f[-1]:g} Hz")
+    if f_hi is not None and not f_lo < f_hi <= f[-1]:
+        raise MeasError(f"noise spectrum: upper limit {f_hi:g} Hz is not inside {f_lo:g} .. {f[-1]:g} Hz")
+    top = f[-1] if f_hi is None else f_hi
+    inside = (f > f_lo) & (f < top)
+    ends = np.array([f_lo, top])
+    ff = np.concatenate([[f_lo], f[inside], [top]])
+    edge = np.exp(np.interp(np.log(ends), np.log(f), np.log(np.maximum(density, 1e-300))))
+    power = np.concatenate([[edge[0]], density[inside], [edge[1]]]) ** 2
+    if fs is not None:
+        power = power * np.where(ff < fs, (2 * np.sin(np.pi * ff / fs)) ** 2, 1.0)
+    area = np.trapezoid(power, ff) if hasattr(np, "trapezoid") else np.trapz(power, ff)
+    return float(math.sqrt(area))
+
+
 def mean_current(t, i, t0, t1):
     """Time-averaged current over [t0, t1] (trapezoidal). The window must lie inside the record."""
     t = _finite("t", t)

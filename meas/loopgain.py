@@ -1,11 +1,6 @@
 """Phase margin from loop-gain files written by a deck.
 
     python3 -m meas.loopgain NAME FILE [FILE ...]
-
-Each FILE is `wrdata FILE real(T) imag(T)` of one loop gain T = -return/inject (relative paths are
-read in $SIGNOFF_DIR when it is set). Prints one line per file (NAME_k = pm, with its unity-gain
-frequency and DC loop gain) and then `NAME = worst pm`, the smallest of them. Any file that cannot be
-judged ends the script with exit status 1 and no NAME line.
 """
 import os
 import sys

@@ -1,31 +1,22 @@
-* madrona: the whole modulator above its leaf cells (hand-written SPICE).
-* Fully differential second-order switched-capacitor sigma-delta modulator; the first integrator
-* (integ1 + ota1) is autozeroed and reads the four sensor electrodes E1..E4 directly; PM is the proof
-* mass, driven by the on-chip 0.6 V common-mode buffer. Leaf cells: bias vcm phases integ1 ota trim
-* integ2 comparator (build/netlist/*.spice, netlisted from cells/*.sch).
-*
-* Signal path: E1..E4 -> integ1/ota1 (v1 = OUT1P - OUT1N) -> integ2/ota2 (v2 = OUT2P - OUT2N)
-*   -> comparator (Y = 1 when v2 > 0) -> BS; Y steers Cfb1 (integ1, in P2) and Cfb2 (integ2, in P1).
-* Sign: dC = C1 - C2 - C3 + C4 > 0 raises v1, v2 and the density of ones in BS.
-* Ports: VDD VSS VREF CLK RSTN TRIM5..TRIM0 E1 E2 E3 E4 PM BS
+* madrona: the whole modulator above its leaf cells
 .subckt madrona VDD VSS VREF CLK RSTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 E1 E2 E3 E4 PM BS
 * bias currents (sourced into the consumers' NMOS diodes): OTA1 10 uA, OTA2 5 uA, vcm buffer 5 uA
 xbias VDD VSS IOTA1 IOTA2 IVCM bias
 * VREF/2 buffer; its output is the chip's common mode and drives the proof mass
 xvcm VDD VSS VREF IVCM PM vcm
 * clock phases, strobe, reset and the feedback steering from the comparator's decision
-xph VDD VSS CLK RSTN Y YB P1 P1B P2 P2B P1E P1EB P2E P2EB LAT RST RSTB
+xph VDD VSS CLK RSTN Y YB P1 P1B P2 P2B P1E P1EB P2E P2EB LAT WIN RST RSTB
 + S1P S1PB S1N S1NB S2P S2PB S2N S2NB phases
 * first integrator: switches and capacitors; OTA1 inputs GA (INP) and GB (INN) behind Ch
 xint1 VDD VSS VREF PM E1 E2 E3 E4 SA SB GA GB OUT1P OUT1N P1 P1B P2 P2B P1E P1EB
 + S2P S2PB S2N S2NB RST RSTB integ1
 xota1 VDD VSS GA GB OUT1P OUT1N IOTA1 PM P1 P1B P2 P2B ota
 * signed 6-bit offset trim on the summing nodes
-xtrim VDD VSS VREF PM SA SB P1 P2B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim
+xtrim VDD VSS VREF PM SA SB P1 P1B P2 P2B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim
 * second integrator: samples v1 in P2, integrates in P1; OTA2 INP = XB, INN = XA
 xint2 VDD VSS VREF PM OUT1P OUT1N XA XB OUT2P OUT2N P1 P1B P2 P2B P2E P2EB
 + S1P S1PB S1N S1NB RST RSTB integ2
 xota2 VDD VSS XB XA OUT2P OUT2N IOTA2 PM P1 P1B P2 P2B ota
 * regenerative latch strobed by LAT, SR latch, bitstream buffer
-xcmp VDD VSS OUT2P OUT2N LAT RSTN Y YB BS comparator
+xcmp VDD VSS OUT2P OUT2N LAT RSTN WIN Y YB BS comparator
 .ends madrona

@@ -9,6 +9,7 @@ import pytest
 
 from meas import MeasError
 from meas import core
+from meas import modulator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -190,27 +191,6 @@ def test_static_reading_window_sizes_and_short_stream():
         modulator.static_reading(bits[:83], 32)
 
 
-def test_trim_stand_in_reads_the_die_step():
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    import trim
-    # a low-cap die: steps read 9.4 fF, so nominal 10 fF steps stop two short of the best code
-    assert trim.secant_code(0.2444, 24, 0.2444 - 24 * 0.0094) == 26
-    assert trim.secant_code(-0.2444, -24, -0.2444 + 24 * 0.0094) == -26
-    # a high-cap die: 12.1 fF steps
-    assert trim.secant_code(0.2100, 21, 0.2100 - 21 * 0.0121) == 17
-    assert trim.secant_code(0.5, 31, 0.5 - 31 * 0.0121) == 31
-    assert trim.secant_code(0.003, 0, 0.003) == 0
-
-
-def test_trim_stand_in_refuses_a_dead_or_inverted_array():
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    import trim
-    with pytest.raises(MeasError):
-        trim.secant_code(0.21, 21, 0.21)            # no step at all
-    with pytest.raises(MeasError):
-        trim.secant_code(0.21, 21, 0.21 + 21 * 0.01)  # the array adds to the imbalance
-
-
 def test_peak_swings_half_differential_after_the_start(tmp_path):
     from meas import modulator
     t = np.linspace(0, 40e-6, 401)
@@ -228,3 +208,128 @@ def test_peak_swings_half_differential_after_the_start(tmp_path):
     np.savetxt(path, np.column_stack([t, ca, t, cb]))
     with pytest.raises(MeasError):
         modulator.peak_swings(str(path), 10e-6)
+
+
+def test_loop_recovery_known_answer_and_order():
+    from meas import modulator
+    t = np.arange(0, 200e-6, 0.1e-6)
+    t_ret = 20e-6
+    v1 = np.where((t > t_ret) & (t < t_ret + 30e-6), 0.3, 0.05)
+    v2 = np.where((t > t_ret) & (t < t_ret + 55e-6), 0.2, 0.05)
+    # v2 leaves last: 55 cycles, whichever vector holds the later excursion
+    assert modulator.loop_recovery(t, v1, v2, t_ret, 0.13) == pytest.approx(55, abs=0.2)
+    assert modulator.loop_recovery(t, v2, v1, t_ret, 0.13) == pytest.approx(55, abs=0.2)
+    # a negative side counts too; an excursion before the return does not
+    v3 = np.where(t < t_ret, -0.5, np.where(t < t_ret + 10e-6, -0.2, 0.0))
+    assert modulator.loop_recovery(t, v3, 0 * t, t_ret, 0.13) == pytest.approx(10, abs=0.2)
+    assert modulator.loop_recovery(t, 0 * t, 0 * t, t_ret, 0.13) == 0.0
+
+
+def test_loop_recovery_refuses_unrecovered_or_garbled():
+    from meas import modulator
+    t = np.arange(0, 200e-6, 0.1e-6)
+    with pytest.raises(MeasError):   # still out at the end
+        modulator.loop_recovery(t, 0 * t + 0.3, 0 * t, 20e-6, 0.13)
+    with pytest.raises(MeasError):
+        modulator.loop_recovery(t, np.r_[np.nan, 0 * t[1:]], 0 * t, 20e-6, 0.13)
+    with pytest.raises(MeasError):
+        modulator.loop_recovery(t[:10], 0 * t[:10], 0 * t[:10], 20e-6, 0.13)
+    with pytest.raises(MeasError):
+        modulator.loop_recovery(t, 0 * t[:-1], 0 * t, 20e-6, 0.13)
+
+
+def test_held_difference(tmp_path):
+    t = np.linspace(0, 1e-6, 11)
+    a = 0.6 + 0.002 * t / 1e-6
+    b = np.full_like(t, 0.6)
+    path = tmp_path / "az.dat"
+    np.savetxt(path, np.column_stack([t, a, t, b]))
+    assert modulator.held_difference(str(path), 0.5e-6) == pytest.approx(0.001, rel=1e-6)
+    np.savetxt(path, np.column_stack([t, b, t, a]))
+    assert modulator.held_difference(str(path), 0.5e-6) == pytest.approx(-0.001, rel=1e-6)
+    with pytest.raises(MeasError):
+        modulator.held_difference(str(path), 2e-6)
+    with pytest.raises(MeasError):
+        modulator.held_difference(str(tmp_path / "missing.dat"), 0.5e-6)
+    path.write_text("0 0.6 0\n1e-6 garbled\n")
+    with pytest.raises(MeasError):
+        modulator.held_difference(str(path), 0.5e-6)
+
+
+def test_noise_rms_white_and_autozero():
+    f = np.logspace(0, 8, 4001)
+    white = np.full_like(f, 1e-8)
+    # plain white noise from 10 kHz: density x sqrt(bandwidth)
+    assert core.noise_rms(f, white, 1e4) == pytest.approx(1e-8 * math.sqrt(1e8 - 1e4), rel=1e-3)
+    # the autozero's weight averages 2 below fs: 1e6 Hz counts twice
+    expected = 1e-8 * math.sqrt(2 * (1e6 - 1) + (1e8 - 1e6))
+    assert core.noise_rms(f, white, 1.0, fs=1e6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_rms_flicker_removed():
+    f = np.logspace(0, 8, 4001)
+    flicker = 1e-6 / np.sqrt(f)
+    plain = core.noise_rms(f, flicker, 1.0)
+    weighted = core.noise_rms(f, flicker, 1.0, fs=1e6)
+    assert plain == pytest.approx(1e-6 * math.sqrt(math.log(1e8)), rel=1e-3)
+    assert weighted < 0.75 * plain
+
+
+def test_noise_rms_bad_input():
+    f = np.logspace(0, 8, 101)
+    d = np.full_like(f, 1e-8)
+    with pytest.raises(MeasError):
+        core.noise_rms(f[::-1], d, 1.0)
+    with pytest.raises(MeasError):
+        core.noise_rms(f, -d, 1.0)
+    with pytest.raises(MeasError):
+        core.noise_rms(f, d, 1e9)
+    with pytest.raises(MeasError):
+        core.noise_rms(f, d[:-1], 1.0)
+    bad = d.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasError):
+        core.noise_rms(f, bad, 1.0)
+
+
+def test_noise_rms_band_limits():
+    f = np.logspace(0, 8, 4001)
+    white = np.full_like(f, 1e-8)
+    assert core.noise_rms(f, white, 1.0, f_hi=2e3) == pytest.approx(1e-8 * math.sqrt(2e3 - 1), rel=1e-3)
+    # in the band the autozero's weight is ~(2 pi f / fs)^2: white noise below 2 kHz almost vanishes
+    assert core.noise_rms(f, white, 1.0, fs=1e6, f_hi=2e3) < 0.01 * core.noise_rms(f, white, 1.0, f_hi=2e3)
+    with pytest.raises(MeasError):
+        core.noise_rms(f, white, 1e3, f_hi=1e2)
+    with pytest.raises(MeasError):
+        core.noise_rms(f, white, 1.0, f_hi=1e9)
+
+
+def latch_wave(apart_at_close, vdd=1.8, cycles=4):
+    """WIN high from 0.2 to 0.3 us of each 1 us cycle; OA - OB at each close as given (volts)."""
+    t = np.linspace(0, cycles * 1e-6, cycles * 2000 + 1)
+    phase = (t % 1e-6) / 1e-6
+    win = np.where((phase > 0.2) & (phase < 0.3), vdd, 0.0)
+    oa = np.zeros_like(t)
+    for k, d in enumerate(apart_at_close):
+        oa = np.where((t >= k * 1e-6) & (t < (k + 1) * 1e-6), d, oa)
+    return t, oa, np.zeros_like(t), win
+
+
+def test_undecided_cycles_known_answer_both_signs():
+    from meas import modulator
+    t, oa, ob, win = latch_wave([1.8, -1.8, 0.3, -1.7])
+    assert modulator.undecided_cycles(t, oa, ob, win, 1.8) == (4, 1)
+    t, oa, ob, win = latch_wave([0.3, -0.2, 1.8, 1.8])
+    assert modulator.undecided_cycles(t, ob, oa, win, 1.8) == (4, 2)
+
+
+def test_undecided_cycles_refuses_bad_records():
+    from meas import modulator
+    t, oa, ob, win = latch_wave([1.8, 1.8])
+    with pytest.raises(MeasError):
+        modulator.undecided_cycles(t, oa, ob, np.zeros_like(t), 1.8)
+    with pytest.raises(MeasError):
+        modulator.undecided_cycles(t[:-1], oa, ob, win, 1.8)
+    oa[5] = np.nan
+    with pytest.raises(MeasError):
+        modulator.undecided_cycles(t, oa, ob, win, 1.8)

@@ -1,8 +1,6 @@
-* Bench around the whole modulator (included by the whole-modulator benches; not part of the IP).
-* Needs .params: vdd and vref (from the corner), tb5..tb0 (trim code bits, 0/1).
-* The supply ramps from 0 V in 5 us (no solved operating point); CLK starts at 10 us; RSTN rises at
-* 14.5 us; bit k of the stream is read at 15.9 us + k us, late in P2 after the decision.
-* Sources have real impedance and edges; the sensor is instanced by the deck.
+* bench around the whole modulator (not part of the IP)
+* The supply ramps from 0 V in 5 us, so no operating point is solved; CLK starts at 10 us, RSTN rises
+* at 14.5 us, and bit k is read at 15.9 us + k us, late in P2 after the decision.
 Vdd vdd_s 0 PWL(0 0 5u {vdd})
 Rdd vdd_s vdd 0.5
 Vref vref_s 0 PWL(0 0 5u {vref})
@@ -28,11 +26,12 @@ xdut vdd 0 vref clk rstn t5 t4 t3 t2 t1 t0 e1 e2 e3 e4 pm bs madrona
 * the decimator's input and routing
 Cbs bs 0 50f
 * Time-step control, not circuitry: four unconnected bench sources whose edges put breakpoints every
-* 1 ns from 2 to 17 ns after each CLK fall, where LAT rises and the comparator decides. After a
-* breakpoint ngspice keeps its steps under a tenth of the gap to the next one. Gear integration with
-* longer steps holds a balanced latch at its metastable point (a numerical artifact that device noise
-* never allows), so a small input could leave Y undecided.
+* 1 ns from 2 to 8 ns after each CLK fall, where LAT rises and the comparator decides, and from 11 to
+* 17 ns, where the P2 switches close at tt. After a breakpoint ngspice keeps its steps under a tenth of
+* the gap to the next one. With longer steps the integration holds a balanced latch at its metastable
+* point (a numerical artifact that device noise never allows), and the charge the closing switches
+* share is read up to 1 fF off at reltol 2e-3 (doc/cost.md).
 Vbk1 bk1 0 PULSE(0 1 10.502u 1n 1n 1n 1u)
-Vbk2 bk2 0 PULSE(0 1 10.506u 1n 1n 1n 1u)
-Vbk3 bk3 0 PULSE(0 1 10.510u 1n 1n 1n 1u)
+Vbk2 bk2 0 PULSE(0 1 10.505u 1n 1n 1n 1u)
+Vbk3 bk3 0 PULSE(0 1 10.511u 1n 1n 1n 1u)
 Vbk4 bk4 0 PULSE(0 1 10.514u 1n 1n 1n 1u)

@@ -1,0 +1,1 @@
+"""Discrete-time model of the madrona-trim modulator and the block simulations that set it."""

@@ -129,3 +129,89 @@ Each failure met while designing, with its cause and its fix. Newest last.
   the integration method made no difference. Fix: the sine deck runs without KLU (default sparse
   solver). On 40 us of the whole modulator at tt, side by side, it took 66 s against 43 s for the
   static sensor with KLU.
+- **ff_cold cost 3.6x tt a cycle.** Cause: the phase generator's four RC delays (res_high_po into MIM,
+  tau ~14 ns) ramped slowly through high-gain detectors, which the cold makes hard to converge. Fix:
+  each delay is a chain of long-channel inverters (L = 2 um; four stages for the gap, two for the
+  early-phase lead), so the gap follows the logic's speed. `signoff sim` of the new `phases` bench
+  (whole modulator, 18.5 us): gap 10.6 / 15.6 / 15.1 / 7.3 ns and lead 3.2 / 5.2 / 5.0 / 2.3 ns at
+  tt / ss_hot / ss_cold / ff_cold (before: gap 11.5 and 9.9 ns, lead 2.4 and 2.0 ns at tt and
+  ff_cold). The same 18.5 us cost 37 s at ff_cold against 45 s before; tt is unchanged (12.8 s).
+  ff_cold still takes ~2.4x tt: the phase generator alone needs 28k Newton iterations at ff_cold
+  against 9k at tt, and removing its steering gates alone brings that to 16k, so the cold's cost
+  lies in the logic's switching itself (itl4, vntol, abstol, chgtol and trtol changed nothing much).
+  The static bench at tt moved its means by -0.24, -0.42 and 0 fF. The shift holds for windows of
+  2 x 64 to 2 x 128 bits, so it is a real change of the charge-injection offset with the longer
+  early-phase lead, not window quantisation.
+- **The overload bench ran at 5.6 s a cycle at ff_cold.** Cause: its stepped sensor was a behavioural
+  source, which must run without KLU. Fix: a static sensor whose capacitors are altered between a
+  `stop` and a `resume` at the step: 1234 s against 1647 s for the same 296 us, the same figures
+  (loop recovery 99.9 cycles, window 177).
+- **The extracted core reads -11.2 fF of offset and gain 0.957 at tt.** `signoff sim` of `static` with
+  `ota` and `integ1` extracted: -0.25036, -0.01120 and +0.22808 pF (the schematic with the same 1 pF
+  units read -0.25133, -0.00006 and +0.25115 pF). Cause: integ1's signal channel ran its metal3
+  tracks side by side at 1 um pitch, so neighbours coupled over ~150 um: E2 to E3 6.3 fF (an
+  electrode of one side into the other side's, which reads as sensor imbalance), E4 to FA 2.7 fF, FB
+  to TA 16 fF, FA to FB 16 fF and TA to TB 16 fF. Summing the extracted couplings' charge into SA and
+  SB over a P1 -> P2 step (a script over the extracted netlist, not committed) gave -7.1 fC of
+  y-independent charge (-11.9 fF of input) and +4.5% on the feedback charge, which account for both
+  figures. Fix: a VSS shield between every two signal tracks (2 um pitch), and the tracks of a pair
+  (the four electrodes, FA/FB, TA/TB, SA/SB, CA/CB, OUTN/OUTP, GA/GB) drawn to the same length. The
+  same sum on the new extraction: -0.9 fC (-1.5 fF). Cfb1 keeps ~20 fF of wiring across its plates a
+  side (the riser pairs and the top-plate strap), +8%.
+- **The first integrator's Cfb1/Cint1 left its window at the cap corners: 0.02449 at ff_cold.** Cause:
+  the kit's MIM edge term moves much more than its area term between cap corners (0.03 to 0.35 fF/um
+  against 1.78 to 2.23 fF/um^2), and a 7.74 um unit has 2.9x the edge per area of a 22.2 um unit, so
+  the ratio of the two units moves by -2.3% / +2.2% between cap low and cap high on geometry alone.
+  After the shields the drawn cell read 0.02537 to 0.02595 (tt 0.02565, +2.6%) from its own wiring.
+  Fix: Cfb1's unit is 7.63 um, which centres the ratio: `integ1_alone` on the extraction reads
+  0.02468 (ff_cold), 0.02496 (tt), 0.02526 (ss_hot). Units of one size for Cint1 and Cfb1 would
+  remove the corner spread; the layout's 1 pF units for Cint1 and Ch stay as planned.
+- **ff_cold still costs ~2.4x tt a cycle after the phase generator's repair.** Tried this time on 35 us
+  of the whole modulator at ff_cold (extracted core, runs side by side): the sensor's 20 ohm set to
+  0.01 ohm, a 10 nF bench decoupling capacitor on VDD, bypass=0, a maximum step of 20 ns (5 and 10 ns ran slower still and were stopped),
+  and on the phase generator alone the default solver instead of KLU, gmin 1e-10, rshunt 1e9 and gear.
+  None cut the Newton iterations (85.6k as it stands, 85.8k to 90.5k with the changes); the phase generator
+  alone still takes 71k iterations at ff_cold against 38k at tt for 30 cycles. Dropping the bench's
+  breakpoint sources with reltol 2e-3 ran 2x faster at tt but left the comparator undecided for most
+  cycles (4 ones in 45 bits at +0.1 pF), which is the latch hazard above. Not fixed: CI's core time
+  stays over its budget (`signoff/pending`).
+
+- **CI did not finish within its 120 minutes (commit 4ec61ae).** Cause: single runs longer than the
+  rest of CI. On the extracted core a cycle costs 1.35x the schematic's (36 us of the whole modulator
+  at tt, three runs side by side on an idle machine: 90.5 s extracted, 67.1 s schematic, of which
+  35 s for the first 16 us), so the sine's one 1215-cycle record ran past an hour, and the trim bench
+  took three readings in a row at ff_cold. Fix: the sine in three segments of 467 bits side by side,
+  each from reset with the sensor's phase shifted (the record and the fit are unchanged, 19% more
+  cycles); the trim code from the procedure on the model, so one transistor run a corner; static on
+  a 2 x 64 window; the longest benches first in the configuration.
+- **trtol and chgtol did not pay at ff_cold.** Tried on 36 us of the whole modulator (extracted core,
+  runs side by side on a loaded machine): trtol=20 ran 1.38x and chgtol=1e-12 1.36x faster than the
+  defaults at tt, but together they took 723 s against 432 s at ff_cold, where CI spends most. Dropping
+  the breakpoint sources (1.29x at tt) left the latch holding its output for ten cycles at dC = 0.1 pF.
+  Kept the options as they were.
+- **A shorter start for every bench did not settle.** Tried to save seven cycles a run (about 20
+  core-minutes over CI): VDD and VREF ramped in 2 us, CLK from 3 us and RSTN at 7.5 us. In 12 us of the
+  whole modulator at ss_cold (extracted core, one run), PM overshot to 0.71 V at 5 us and still read
+  0.656 V when RSTN rose and 0.596 V at 12 us, so the first bits after reset would see the proof mass
+  moving. Kept the start at 5, 10 and 14.5 us.
+- **The overload record started last in CI.** signoff starts the benches of the locked rows first and
+  the project's own rows last, so the 256-bit overload record at ff_cold (about 45 minutes under load)
+  would have begun after an hour and ended past CI's limit. Fix: `static` runs it at ff_cold beside its
+  three points (`benches/overload.py` holds the record and its reading), and `overload_recovery` reads
+  `static.loop_recovery_cycles`.
+## decimator
+- **A bench error passed as a clean run.** Under Icarus 13 a `case` on a `string` stopped the bench
+  with `VVP ERROR`, yet vvp exited 0. Fix: the bench switches on an enum, and `tb/rtl.py` fails on any
+  line holding ERROR or FATAL and on a count it cannot read, whatever the exit code.
+
+## model and trim procedure
+- **Two packages were shadowed by benches of the same name.** `benches/model.py` and the old
+  `benches/trim.py` hid the `model` and `trim` packages wherever `benches/` came first on the path.
+  Fix: the benches are `benches/model_sweep.py` and `benches/trim_hold.py`.
+- **The ideal loop's window errors are larger than the plan's figures.** 0.2, 0.9 and 3.3 fF were the
+  largest of 400 random inputs. On a dense grid of inputs within +-0.8 FS the sinc2 mean errs by up
+  to 0.25, 1.18 and 3.90 fF (N = 128, 64, 32); the rms figures (0.05, 0.2, 0.8 fF) hold. The model's
+  test checks the dense-grid bounds and the benches' comments quote them.
+- **A stuck output passed the trim search.** With every word at zero each code reads 0 fF, so the
+  search kept every bit and ended at code 31 with a perfect final reading. Fix: the procedure fits the
+  step over all its readings and refuses one outside 5 to 20 fF.
