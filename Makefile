@@ -51,12 +51,13 @@ setup:
 	    { apt-get update -q >/dev/null && apt-get install -y -q libopenblas-dev >/dev/null; }; \
 	  python3 -m pip install --quiet --disable-pip-version-check pydsm; }
 
-# the main job: the whole modulator at typical, static means and the sine record side by side
+# the main job: the whole modulator at typical, the sine record beside the static means, whose three
+# points run side by side (four runs in all) so that they print first
 typical: netlist layout setup
-	python3 -c 'import numpy' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy
-	signoff sim signoff/madrona.toml static --corner tt >build/typical-static.out 2>&1 & \
-	signoff sim signoff/madrona.toml sine --corner tt >build/typical-sine.out 2>&1; s=$$?; \
-	wait $$! || s=1; cat build/typical-static.out build/typical-sine.out; exit $$s
+	signoff sim signoff/madrona.toml sine --corner tt >build/typical-sine.out 2>&1 & sine=$$!; \
+	BENCH_WORKERS=3 signoff sim signoff/madrona.toml static --corner tt; s=$$?; \
+	echo "waiting for the sine record (about 1200 cycles)"; \
+	wait $$sine || s=1; cat build/typical-sine.out; exit $$s
 
 PYTHON_EXE ?= python3
 .PHONY: rtl
@@ -87,3 +88,9 @@ cost: netlist layout
 # the datasheet's plots (committed), from the last `signoff run signoff/madrona.toml`
 plots: setup
 	python3 doc/plots.py build/signoff/madrona/spec doc/img
+
+.PHONY: sine_cold
+# the sine at ss_cold alone and its record beside the ideal loop's (build/sine_cold.md)
+sine_cold: netlist layout setup
+	set -o pipefail; signoff sim signoff/madrona.toml sine --corner ss_cold --out build/signoff/sine_cold | tee build/sine_cold.out
+	python3 benches/sine_record.py build/signoff/sine_cold/spec/sine/ss_cold build/sine_cold.md

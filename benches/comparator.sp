@@ -7,8 +7,8 @@
 * The offset search steps vd (INP - INN) eleven times from +-32 mV, each step a fresh start with one
 * strobe, and reads Y. A second strobe would start from the first one's decision: its hysteresis and
 * the solver's error moved the trip point by up to 0.9 mV at tt.
-* WIN, the phase generator's decision window, opens 2 ns before LAT rises and closes 6 ns after it,
-* the shortest window the phase generator gives (ff_cold).
+* WIN, the phase generator's decision window, opens 2 ns before LAT rises and closes 5.5 ns after it,
+* a little shorter than the shortest window the phase generator gives (5.75 ns at ff_cold).
 * The decision run alternates the overdrive od about the trip point from strobe to strobe, changes it
 * while LAT is low, and writes the waveforms for comparator_post.py.
 * Steps of at most 50 ps bound the solver's error while the latch integrates its input (25 ps, or
@@ -19,7 +19,7 @@
 vdd vdd 0 dc {vdd} pwl(0 0 0.2u {vdd})
 vrstn rstn 0 dc 0 pwl(0 0 0.3u 0 0.31u {vdd})
 vlat lat 0 dc 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
-vwin win 0 dc 0 pulse(0 {vdd} 0.498u 0.2n 0.2n 7.8n 1u)
+vwin win 0 dc 0 pulse(0 {vdd} 0.498u 0.2n 0.2n 7.3n 1u)
 
 * inputs about 0.6 V
 vcmp cmp 0 dc {0.6 + vd/2}
@@ -52,6 +52,8 @@ cbs bs 0 50f
 .options method=trap
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 set tmax = 50p
 save v(lat) v(y) v(yb) v(sp) v(sn)
 

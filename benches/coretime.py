@@ -1,7 +1,6 @@
 """Cycles, runs and core time of each bench of a sign-off run, from the decks and ngspice logs it left."""
 import os
 import re
-import subprocess
 import sys
 
 MAX_CYCLES = 9000
@@ -67,14 +66,27 @@ def bench_and_corner(rel):
     return parts[0], ""
 
 
-def started(path):
-    """When the file was created (its birth time), which for an ngspice log is when the run began."""
-    done = subprocess.run(["stat", "-c", "%W", path], capture_output=True, text=True)
+def corner_of(job):
+    """The corner of a job folder: tt_sample_3 and ff_cold_imbalance_pf_0.21 run at tt and ff_cold."""
+    return re.split(r"_sample_|_imbalance_|_at_", job)[0]
+
+
+STARTED = re.compile(r"(?m)^run started at (\S+)\s*$")
+
+
+def started(log_text, where):
+    """When the run began, as the deck's first control line printed it (benches/modrun.py START_STAMP).
+
+    A file's own times can't tell it: signoff writes a deck before the run waits for a core, and not
+    every file system keeps a birth time."""
+    found = STARTED.findall(log_text)
+    if len(found) != 1:
+        raise CoreTimeError(f"{where}: {'no' if not found else len(found)} 'run started at' lines "
+                            f"(the deck's .control needs the start stamp once)")
     try:
-        birth = int(done.stdout.strip())
+        return float(found[0])
     except ValueError:
-        birth = 0
-    return float(birth) if birth > 0 else None
+        raise CoreTimeError(f"{where}: garbled start time '{found[0]}'") from None
 
 
 def collect(folder):
@@ -90,13 +102,12 @@ def collect(folder):
             log = os.path.join(dirpath, name)
             rel = os.path.relpath(log, folder)
             with open(log, errors="replace") as f:
-                cpu = analysis_seconds(f.read(), rel)
+                text = f.read()
+            cpu = analysis_seconds(text, rel)
+            start = started(text, rel)
             with open(deck, errors="replace") as f:
                 cycles = modulator_cycles(f.read(), rel)
             bench, corner = bench_and_corner(rel)
-            start = started(log)
-            if start is None:
-                start = os.path.getmtime(deck)
             runs.append({"bench": bench, "corner": corner, "cpu": cpu, "cycles": cycles,
                          "start": start, "end": os.path.getmtime(log)})
     if not runs:
@@ -165,7 +176,7 @@ def report(runs, cores):
     corners = {}
     for r in runs:
         if r["cycles"]:
-            c = corners.setdefault(r["corner"] or "-", [0.0, 0.0])
+            c = corners.setdefault(corner_of(r["corner"]) or "-", [0.0, 0.0])
             c[0] += r["cpu"]
             c[1] += r["cycles"]
     for name in sorted(corners):

@@ -119,6 +119,8 @@ def read_record(text):
     return out
 
 
+# no static mean may move by more than this between the reference settings and CI's
+GATE_FF = 0.3
 OPTIONS_LINE = re.compile(r"^options tt: (.*)$")
 
 
@@ -153,6 +155,7 @@ def write_record(text, path, machine):
                     f"{f.get('base_points_cycle', float('nan')):.0f} / {f.get('now_points_cycle', float('nan')):.0f} |")
     moves = read_options(text)
     option_rows = [f"| {p} | {ref:.3f} | {now:.3f} | {move:+.3f} |" for p, (ref, now, move) in moves.items()]
+    worst = max(abs(move) for _, _, move in moves.values())
     cold = figures["ff_cold"]["now_s_cycle"] / figures["tt"]["now_s_cycle"]
     base_cold = figures["ff_cold"]["base_s_cycle"] / figures["tt"]["base_s_cycle"]
     body = [
@@ -173,12 +176,15 @@ def write_record(text, path, machine):
         "",
         "The whole-modulator benches run at reltol 2e-3 with breakpoints every 1 ns from 2 to 8 ns and from "
         "11 to 17 ns after each CLK fall. The same circuit at tt, read over 2 x 256-bit sinc2 windows, against "
-        "the reference settings (reltol 1e-3, breakpoints every 1 ns from 2 to 17 ns):",
+        "the reference settings (reltol 1e-3, breakpoints every 0.5 ns from 1 to 24.5 ns after each CLK edge), "
+        f"with the gate of {GATE_FF} fF on each move:",
         "",
         "| dC (pF) | reference (fF) | CI settings (fF) | move (fF) |",
         "|---|---|---|---|",
         *[r.replace("| m250 |", "| -0.25 |").replace("| z000 |", "| 0 |").replace("| p250 |", "| +0.25 |")
           for r in option_rows],
+        "",
+        f"Worst move {worst:.3f} fF: {'within' if worst <= GATE_FF else 'over'} the gate of {GATE_FF} fF.",
         "",
     ]
     with open(path, "w") as f:

@@ -7,7 +7,7 @@
 * alone (the steering switches inject alike in both), and gives (Cfb1a + Cfb1b) / 2 / Cint1 of that side.
 
 * steps of 15 mV must be read to a few microvolts
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15 chgtol=1e-18 method=gear
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15 chgtol=1e-16 method=gear
 
 .param vcm={vref/2} tr=2n
 
@@ -83,6 +83,8 @@ xdut vdd vss vref vcm e1 e2 e3 e4 sa sb ga gb outp outn p1 p1b p2 p2b p1e p1eb
 
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 save v(outp) v(outn) v(vref) v(vcm) v(vss)
 tran 0.5n 11u
 * end of P2 after the reset cycle, after y = 1 and after y = 0

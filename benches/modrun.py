@@ -12,6 +12,9 @@ from meas import MeasError  # noqa: E402
 from meas import modulator  # noqa: E402
 
 
+# the control line that prints when a run began, which benches/coretime.py reads for the runs at once
+START_STAMP = 'shell date "+run started at %s.%N"'
+
 # whole-modulator runs: reltol 2e-3 moved no static mean at tt by more than 0.07 fF against 1e-3
 # (2 x 256 windows) and runs 1.4x faster (doc/cost.md)
 OPTIONS = ".options method=trap reltol=2e-3 klu bypass=1"
@@ -62,6 +65,7 @@ def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",), step=N
         OPTIONS,
         ".control",
         "set num_threads=1",
+        START_STAMP,
         "save " + " ".join(saves + (modulator.LATCH_NODES if latch else ())),
     ]
     if step:

@@ -42,6 +42,7 @@ def deck(netlist_text, op, vdd, vref, name):
         f"Eprb prb 0 vol='{expr}'",
         ".control",
         "set num_threads=1",
+        modrun.START_STAMP,
         f"noise v(prb) vref dec 20 {F_AZ:g} 10g",
         "setplot noise1",
         f"wrdata noise_{name}_spectrum.dat onoise_spectrum",
@@ -58,7 +59,7 @@ def main():
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
     netlist_text = open(modrun.env("SIGNOFF_NETLIST")).read()
     op = statebench.op_points(folder, vdd, vref, statebench.OP_NODES)
-    modrun.run_all(folder, {f"noise_{n}": deck(netlist_text, op, vdd, vref, n) for n in PARTS})
+    statebench.check_operating_points(modrun.run_all(folder, {f"noise_{n}": deck(netlist_text, op, vdd, vref, n) for n in PARTS}))
     parts = {}
     for n, (_, _, cap) in PARTS.items():
         f, (density,) = core.read_wrdata(os.path.join(folder, f"noise_{n}_spectrum.dat"), 1)

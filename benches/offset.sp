@@ -10,6 +10,8 @@ xs e1 e2 e3 e4 pm 0 sensor dc=0
 .options method=trap reltol=2e-3 klu bypass=1
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 save v(bs) v(xdut.ga) v(xdut.gb)
 tran 50n 87.1u
 wrdata offset_bs.dat v(bs)

@@ -14,10 +14,11 @@ POINTS = {"m250": -0.25, "z000": 0.0, "p250": 0.25}
 WINDOW_N = 256
 SETTLE = 8
 NBITS = SETTLE + 2 * WINDOW_N
-# the reference: reltol 1e-3 and breakpoints every 1 ns from 2 to 17 ns after each CLK fall
+# the reference: reltol 1e-3 and breakpoints every 0.5 ns from 1 to 24.5 ns after each CLK edge (each
+# source gives four, at its delay and 0.5, 1 and 1.5 ns later, every half period); reltol 5e-4 with
+# breakpoints every 0.25 ns from 0.5 to 30 ns read the same -0.25 pF point within 0.05 fF (doc/failures.md)
 REFERENCE_OPTIONS = ".options method=trap reltol=1e-3 klu bypass=1"
-REFERENCE_BREAKS = ["Vbk1 bk1 0 PULSE(0 1 10.502u 1n 1n 1n 1u)", "Vbk2 bk2 0 PULSE(0 1 10.506u 1n 1n 1n 1u)",
-                    "Vbk3 bk3 0 PULSE(0 1 10.510u 1n 1n 1n 1u)", "Vbk4 bk4 0 PULSE(0 1 10.514u 1n 1n 1n 1u)"]
+REFERENCE_BREAKS = [f"Vbk{k + 1} bk{k + 1} 0 PULSE(0 1 {10501 + 2 * k}n 0.5n 0.5n 0.5n 500n)" for k in range(12)]
 BREAK = re.compile(r"(?m)^Vbk\d .*\n")
 
 

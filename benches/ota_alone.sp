@@ -37,6 +37,8 @@ xdut vdd 0 inp inn outp outn ibn vcmr p1 p1b p2 p2b ota
 
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 tran 1n 40u
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)

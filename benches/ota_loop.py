@@ -35,6 +35,7 @@ def ac_deck(netlist_text, state, op, vdd, vref, which, mode, tag):
         net,
         ".control",
         "set num_threads=1",
+        modrun.START_STAMP,
         "ac dec 20 1 10e9",
         f"let vo = {vo}",
         f"let vn = {vn}",
@@ -65,7 +66,7 @@ def main():
     op = statebench.op_points(folder, vdd, vref, statebench.OP_NODES)
     jobs = {f"{which}_{st}_{mode}": ac_deck(netlist_text, st, op, vdd, vref, which, mode, f"{which}_{st}_{mode}")
             for st in ("p1", "p2") for mode in ("dm", "cm")}
-    modrun.run_all(folder, jobs)
+    statebench.check_operating_points(modrun.run_all(folder, jobs))
     pms = {"dm": [], "cm": []}
     for tag in jobs:
         f, (re_, im) = core.read_wrdata(os.path.join(folder, f"{tag}.dat"), 2)

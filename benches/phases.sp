@@ -7,6 +7,8 @@ xs e1 e2 e3 e4 pm 0 sensor dc=0.1p
 .options method=trap reltol=2e-3 klu bypass=1
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 save v(vdd) v(xdut.p1) v(xdut.p1b) v(xdut.p1e) v(xdut.p2) v(xdut.p2b) v(xdut.p2e) v(xdut.lat) v(xdut.win)
 tran 50n 18.5u
 let supply = v(vdd)[length(v(vdd)) - 1]

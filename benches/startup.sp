@@ -26,6 +26,8 @@ cl3 d3 0 0.5p
 .nodeset v(o1)=0.7 v(o2)=0.7 v(o3)=0.7
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 op
 let live1 = i(v1)
 let live2 = i(v2)

@@ -104,6 +104,9 @@ def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False):
            ota_copy(netlist_text, "ota_h2", sh2, cm and brk == "ota2")]
     i1 = {"CA": v["xdut.xint1.ca"], "CB": v["xdut.xint1.cb"]} if state == "p1" else {}
     out.append(integ1_copy(netlist_text, "integ1_h", i1))
+    # at ss_cold the held network's operating point needs more than 100 iterations and a gmin of
+    # 1e-11 S (100 Gohm on every junction) for gmin stepping to finish; else it falls back to a transient
+    out.append(".options itl1=500 gmin=1e-11")
     out += [f"Vdd vdd 0 {vdd}", f"Vref vref_s 0 {vref}", "Rref vref_s vref 5", "Cref vref 0 100n",
             "Vrstn rstn 0 {}".format(vdd)]
     for sig, lvl in phase_levels(state, vdd).items():
@@ -137,3 +140,11 @@ def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False):
                 f"Lbs2 sb bsb {HOLD}", f"Vbs2 bsb 0 {v['xdut.sb']:.9g}",
                 f"Lbg1 ga n1n {HOLD}", f"Lbg2 gb n1p {HOLD}"]
     return "\n".join(out)
+
+
+def check_operating_points(logs):
+    """Fail on a run whose operating point fell back to a transient: its latches may sit anywhere."""
+    for tag, path in logs.items():
+        with open(path, errors="replace") as f:
+            if "Transient op" in f.read():
+                raise modrun.RunError(f"{tag}: the operating point fell back to a transient (see {path})")

@@ -30,7 +30,7 @@ def main():
         jobs[overload.TAG] = overload.deck(vdd, vref)
     modrun.run_all(folder, jobs)
     xs, ys, v1, v2 = [], [], [], []
-    decisions = undecided = 0
+    decisions = undecided = lost = 0
     for tag, dc in POINTS.items():
         bits = modulator.read_stream(os.path.join(folder, f"{tag}_bs.dat"), vdd, NBITS)
         m, pf = modulator.static_reading(bits, WINDOW_N, SETTLE)
@@ -41,9 +41,10 @@ def main():
         p1, p2 = modulator.peak_swings(os.path.join(folder, f"{tag}_nodes.dat"), modulator.T_FIRST)
         v1.append(p1)
         v2.append(p2)
-        n, u = modulator.latch_record(os.path.join(folder, f"{tag}_latch.dat"), vdd, modulator.T_FIRST)
+        n, u, c = modulator.latch_record(os.path.join(folder, f"{tag}_latch.dat"), vdd, modulator.T_FIRST)
         decisions += n
         undecided += u
+        lost += c
     gain, inl = core.static_line(xs, ys)
 
     # the model of this corner from its own block simulations, noise off, read over the same window
@@ -62,6 +63,7 @@ def main():
     print(f"model_err_pct = {100 * max(errs) / core.FS_PF:.4f}")
     print(f"decisions = {decisions}")
     print(f"undecided_cycles = {undecided}")
+    print(f"lost_decisions = {lost}")
     if fast_cold:
         for name, value in overload.figures(folder, vdd).items():
             print(f"{name} = {value:.4f}")

@@ -24,10 +24,10 @@ vd1 a b1 dc 1m
 xn1 b1 vdd a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xp1 b1 0 a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* trim units to VCM: 0.5 um
-vd05 a b05 dc 1m
-xn05 b05 vdd a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-xp05 b05 0 a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+* trim select gates of bits 0..2: nfet 0.42 um, pfet 0.84 um
+vds a bs dc 1m
+xns bs vdd a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xps bs 0 a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 
 * reference: plain devices, 4 um
 vdr a br dc 1m
@@ -36,6 +36,8 @@ xpr br 0 a vdd sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 dc vs 0.3 0.9 0.01
 
 * the 1 mV source delivers the gate's current, so that current reads negative
@@ -57,11 +59,11 @@ let ratio = rmax/vecmin(r)
 echo "ron_max_tg1_ohm = $&rmax"
 echo "ron_ratio_tg1 = $&ratio"
 
-let r = -1m/i(vd05)
+let r = -1m/i(vds)
 let rmax = vecmax(r)
 let ratio = rmax/vecmin(r)
-echo "ron_max_tg05_ohm = $&rmax"
-echo "ron_ratio_tg05 = $&ratio"
+echo "ron_max_tgsel_ohm = $&rmax"
+echo "ron_ratio_tgsel = $&ratio"
 
 let r = -1m/i(vdr)
 let rmax = vecmax(r)

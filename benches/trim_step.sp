@@ -67,6 +67,8 @@ xdut vdd vss vref vcm sa sb p1 p1b p2 p2b trim0 trim1 trim2 trim3 trim4 trim5 tr
 
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 save v(sa) v(sb) v(outa) v(outb) v(vref) v(vcm) v(vss)
 tran 1n 15u 0 5n
 rusage time

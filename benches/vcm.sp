@@ -69,6 +69,8 @@ vcmo cmo 0 0.59
 
 .control
 set num_threads=1
+* when the run began, for the simulation budget (benches/coretime.py)
+shell date "+run started at %s.%N"
 op
 ac dec 50 10 1g
 let h = v(vcm)/v(xv.vp)

@@ -80,18 +80,26 @@ README's table of results, each with the run that made it.
      - CI time would not fit: ~22,600 cycles at ~1 s a simulated microsecond.
      - medium
      - Records sized to their figures; information-only runs are make targets.
-     - core time printed by ``.ci/run`` (``benches/coretime.py``)
+     - cycles, runs and core time of every bench printed by ``.ci/run`` (``benches/coretime.py``)
    * - R11
-     - Record sizes alone do not bring CI within 200 core-minutes (~10,000 cycles at 2 s).
+     - Record sizes alone do not bring CI within its budget (~10,000 cycles at 2 s), and core time moves
+       3x between machines.
      - medium
-     - Leaner phase generator, benches run one simulation at a time under signoff, offset on a
-       2 x 32 window with its quantisation stated, swing and overload only at their bounding corners.
-     - ``ci_core_time`` (signoff/pending until the printed sum fits)
+     - The budget is counted in cycles (at most 9,000, runs at once no more than cores, the longest
+       chain started first and at most 1,200 cycles, ff_cold within 1.5x of tt a cycle); a leaner
+       phase generator with 0.25 um logic nfets, a leaner trim array, merged fingers in the drawn
+       OTA and reltol 2e-3 halve the cost a cycle at tt and cut it 7x at ff_cold.
+     - ``.ci/run`` fails when ``benches/coretime.py`` finds the budget missed; ``make cost`` records
+       the cost a cycle against the base circuit and the solver settings' effect on the static means
+       against a converged reference (doc/cost.md). Open: CI's settings read -0.25 pF about 1.2 fF
+       low, over the 0.3 fF gate, and the converged settings cost 2.8x a cycle
+       (``signoff/pending``, doc/failures.md)
    * - R12
      - Sine segments that each start from reset hold no valid filtered sample.
      - medium
-     - One 1200-bit record; only words wholly after bit 100 are fitted; idd over the same span.
-     - ``sine`` prints its fitted span
+     - One record, started first: 100 bits of settling and filter fill, then 1090 fitted bits; only
+       words wholly after the lead-in are fitted; idd over the same span.
+     - ``sine`` prints its fit; tests/test_sine.py
    * - R13
      - The capacitor arrays cannot be drawn: the kit's MIM generator clamps a side to 30 um, so
        2 pF units shrink to 1.82 pF.

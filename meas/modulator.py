@@ -9,7 +9,7 @@ T_FIRST = 15.9e-6
 WINDOW_N = 128          # sinc2 window: 2 x 128 bits
 SETTLE_BITS = 20        # bits after reset before the window may start
 SWING_NODES = ("v(xdut.xint1.ca)", "v(xdut.xint1.cb)", "v(xdut.out2p)", "v(xdut.out2n)")
-LATCH_NODES = ("v(xdut.xcmp.oa)", "v(xdut.xcmp.ob)", "v(xdut.win)")
+LATCH_NODES = ("v(xdut.xcmp.oa)", "v(xdut.xcmp.ob)", "v(xdut.win)", "v(xdut.y)")
 
 
 def tstop(nbits):
@@ -96,8 +96,24 @@ def undecided_cycles(t, oa, ob, win, vdd):
     return int(tc.size), int(np.count_nonzero(apart < vdd / 2))
 
 
+def changes_outside(t, y, win, vdd):
+    """Times that Y crosses half the supply while the decision window WIN is low, where the SR latch
+    cannot move: a decision lost after it was made."""
+    t, y, win = (np.asarray(v, dtype=float) for v in (t, y, win))
+    if t.size < 2 or not t.size == y.size == win.size:
+        raise MeasError("latch record: empty or vectors of unequal length")
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(win))):
+        raise MeasError("latch record: non-finite values")
+    high = y > vdd / 2
+    k = np.nonzero(high[:-1] != high[1:])[0]
+    closed = (win[k] < vdd / 2) & (win[k + 1] < vdd / 2)
+    return int(np.count_nonzero(closed))
+
+
 def latch_record(path, vdd, t_from):
-    """undecided_cycles of a wrdata file of the LATCH_NODES, from t_from on."""
-    t, (oa, ob, win) = read_wrdata(path, 3)
+    """(decisions, undecided strobes, Y changes outside the window) of a wrdata file of the
+    LATCH_NODES, from t_from on."""
+    t, (oa, ob, win, y) = read_wrdata(path, 4)
     keep = t >= t_from
-    return undecided_cycles(t[keep], oa[keep], ob[keep], win[keep], vdd)
+    n, undecided = undecided_cycles(t[keep], oa[keep], ob[keep], win[keep], vdd)
+    return n, undecided, changes_outside(t[keep], y[keep], win[keep], vdd)

@@ -125,7 +125,7 @@ def mim_deck(sizes, vdd, vref, temp):
     lines = [head("the kit's MIM at the corner: one unit of each size, by AC current", vdd, vref, temp)]
     for k, (w, l) in enumerate(sizes):
         lines += [f"xc{k} n{k} 0 {MIM} W={w:g} L={l:g} MF=1 m=1", f"vc{k} n{k} 0 dc 0 ac 1"]
-    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    lines += [".control", "set num_threads=1", modrun.START_STAMP, "ac lin 1 1meg 1meg"]
     for k in range(len(sizes)):
         lines += [f"let c{k}_ff = abs(imag(i(vc{k})))/(2*pi*1e6)*1e15", f'echo "mim{k}_ff = $&c{k}_ff"']
     lines += ["rusage time", ".endc", ".end", ""]
@@ -136,8 +136,87 @@ def mim_deck(sizes, vdd, vref, temp):
 INTEG1_DC_PF = 0.2
 
 
-def integ1_deck(vdd, vref, temp, dc_pf=0.0):
+# the ideal clocks of integ1_alone.sp, which the model's runs replace by the chip's phase generator:
+# its gaps, early lead and steering edges move integ1's offset by -0.5 fF at tt against ideal 2 ns edges
+IDEAL_CLOCKS = ("* phases: P1 2..490 ns", "* bench amplifiers in place of OTA1")
+CLOCK_NODES = ("p1", "p1b", "p2", "p2b", "p1e", "p1eb", "s2p", "s2pb", "s2n", "s2nb", "rst", "rstb")
+# a played-back clock strays from the recorded one by at most this between its points, volts
+PWL_TOL_V = 1e-3
+PWL_MIN_S = 1e-12
+ALONE_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 chgtol=1e-16 method=gear"
+
+
+def integ1_text(clock_lines):
+    """integ1_alone.sp up to its .endc, with clock_lines in place of its ideal clock sources."""
     text = before(body("benches/integ1_alone.sp"), ".endc", "integ1_alone.sp")
+    a, b = (text.find(marker) for marker in IDEAL_CLOCKS)
+    if not 0 <= a < b:
+        raise BlockError("integ1_alone.sp: its clock sources have changed")
+    return text[:a] + "\n".join(clock_lines) + "\n\n" + text[b:]
+
+
+def clocks_deck(vdd, vref, temp):
+    """integ1 clocked by the chip's phase generator at default tolerances, its clocks written out."""
+    text = integ1_text([f".include {ROOT}/benches/lib/integ1_clocked.spice"])
+    if text.count(ALONE_OPTIONS) != 1:
+        raise BlockError("integ1_alone.sp: its solver options have changed")
+    text = text.replace(ALONE_OPTIONS, ".options method=gear")
+    saves = "save v(outp) v(outn) v(vref) v(vcm) v(vss)"
+    if text.count(saves) != 1:
+        raise BlockError("integ1_alone.sp: its saved vectors have changed")
+    text = text.replace(saves, saves + " " + " ".join(f"v({n})" for n in CLOCK_NODES))
+    # written before the deck's measures, whose vectors p1 and p2 would stand for the nodes
+    tran = "tran 0.5n 11u"
+    if text.count(tran) != 1:
+        raise BlockError("integ1_alone.sp: its transient has changed")
+    text = text.replace(tran, tran + "\nwrdata model_clocks.dat " + " ".join(f"v({n})" for n in CLOCK_NODES))
+    extra = ["rusage time", ".endc", ".end", ""]
+    return head("integ1 clocked by the phase generator: its clocks recorded", vdd, vref, temp) + text + "\n".join(extra)
+
+
+def pwl_points(t, v, tol=PWL_TOL_V):
+    """Indices of the points that keep a linear interpolation of (t, v) within tol of every sample."""
+    keep = {0, len(t) - 1}
+    stack = [(0, len(t) - 1)]
+    while stack:
+        i, j = stack.pop()
+        if j - i < 2:
+            continue
+        line = v[i] + (v[j] - v[i]) * (t[i + 1:j] - t[i]) / (t[j] - t[i])
+        err = abs(v[i + 1:j] - line)
+        k = int(err.argmax())
+        if err[k] > tol:
+            m = i + 1 + k
+            keep.add(m)
+            stack += [(i, m), (m, j)]
+    return sorted(keep)
+
+
+def clock_sources(path):
+    """PWL sources that play the recorded clocks back onto integ1's clock nodes."""
+    import numpy as np
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as e:
+        raise BlockError(f"the recorded clocks can't be read: {e}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(CLOCK_NODES) or len(data) < 100:
+        raise BlockError(f"{path}: expected {len(CLOCK_NODES)} recorded clocks")
+    lines = ["* the chip's phase generator's clocks, recorded at this corner (model_clocks) and played back"]
+    for k, node in enumerate(CLOCK_NODES):
+        t, v = data[:, 2 * k], data[:, 2 * k + 1]
+        idx, last = [], -1.0
+        for i in pwl_points(t, v):
+            if t[i] - last >= PWL_MIN_S or i == 0:  # ngspice refuses PWL points closer than its least step
+                idx.append(i)
+                last = t[i]
+        pairs = [f"{t[i]:.12g} {v[i]:.5g}" for i in idx]
+        body = "\n".join("+ " + " ".join(pairs[n:n + 6]) for n in range(0, len(pairs), 6))
+        lines.append(f"vk{node} {node} 0 pwl(\n{body} )")
+    return lines
+
+
+def integ1_deck(vdd, vref, temp, clock_lines, dc_pf=0.0):
+    text = integ1_text(clock_lines)
     if dc_pf:
         # C1 = C4 = 2 pF + dC/4, C2 = C3 = 2 pF - dC/4, as the modulator's bench sensor
         sub = {"xe1 e1 pm vss electrode": 1, "xe2 e2 pm vss electrode": -1,
@@ -213,7 +292,7 @@ def ota_deck(vdd, vref, temp):
     lines += ["vdd vdd 0 dc {vdd}",
               ".ic " + " ".join(f"v(op{k})={vref / 2:g} v(on{k})={vref / 2:g} v(x{k}.cmfb)=0.655 "
                                 f"v(inn{k})={vref / 2 + 0.05:g} v(inp{k})={vref / 2 - 0.05:g}" for k in (1, 2)),
-              ".control", "set num_threads=1", "tran 2n 10u uic"]
+              ".control", "set num_threads=1", modrun.START_STAMP, "tran 2n 10u uic"]
     for k in (1, 2):
         lines += [f"let vod{k} = v(op{k}) - v(on{k})", f"let vid{k} = v(inp{k}) - v(inn{k})"]
         for ph, t in (("p1", 0.485), ("p2", 0.985)):
@@ -310,8 +389,10 @@ def params(folder, vdd, vref, temp=None, noise=True, report=print):
     units = cap_units(netlist_text)
     sizes = sorted({u for group in units.values() for u in group})
 
-    decks = {"model_mim": mim_deck(sizes, vdd, vref, temp), "model_integ1": integ1_deck(vdd, vref, temp),
-             "model_integ1_dc": integ1_deck(vdd, vref, temp, INTEG1_DC_PF),
+    modrun.run(folder, "model_clocks", clocks_deck(vdd, vref, temp))
+    clocks = clock_sources(os.path.join(folder, "model_clocks.dat"))
+    decks = {"model_mim": mim_deck(sizes, vdd, vref, temp), "model_integ1": integ1_deck(vdd, vref, temp, clocks),
+             "model_integ1_dc": integ1_deck(vdd, vref, temp, clocks, INTEG1_DC_PF),
              "model_trim": trim_deck(vdd, vref, temp)}
     # the comparator's offset is shaped by the loop (+-50 mV moves a static reading by under 0.35 fF),
     # so only the model bench's full parameter set runs its search

@@ -17,8 +17,9 @@ INLINE_DECK = ("* y\nVclk clk_s 0 PULSE(0 1.8 10u 1n 1n 499n 1u)\n"
 BLOCK_DECK = "* z\n.control\nac dec 10 1 1g\nrusage time\n.endc\n"
 
 
-def run_log(seconds):
-    return f"ngspice output\nTotal analysis time (seconds) = {seconds}\nTotal elapsed time (seconds) = 9.9 \n"
+def run_log(seconds, start=1798000000.25):
+    return (f"run started at {start:.9f}\nngspice output\n"
+            f"Total analysis time (seconds) = {seconds}\nTotal elapsed time (seconds) = 9.9 \n")
 
 
 def put(folder, rel, deck, log, start=None, end=None):
@@ -106,6 +107,25 @@ def test_script_reads_folders_and_fails_over_budget(tmp_path):
     assert out.returncode == 1 and "over the simulation budget" in out.stdout
 
 
+def test_start_read_from_the_stamp_only():
+    assert coretime.started(run_log(1.0, 1798000123.5), "x") == pytest.approx(1798000123.5)
+    for bad in ("Total analysis time (seconds) = 1\n", run_log(1.0) + run_log(1.0), "run started at soon\n"):
+        with pytest.raises(coretime.CoreTimeError):
+            coretime.started(bad, "x")
+
+
+def test_runs_at_once_from_stamps_and_log_times(tmp_path):
+    # two runs that overlap by 40 s and one that starts after both ended; the decks are all written first
+    t0 = 1798000000.0
+    put(tmp_path, "spec/static/tt/a", MODULATOR_DECK, run_log(100.0, t0), end=t0 + 100)
+    put(tmp_path, "spec/static/ff_cold/a", MODULATOR_DECK, run_log(100.0, t0 + 60), end=t0 + 160)
+    put(tmp_path, "spec/vcm/tt/run", BLOCK_DECK, run_log(5.0, t0 + 200), end=t0 + 205)
+    runs = coretime.collect(str(tmp_path))
+    assert coretime.peak_at_once(runs) == 2
+    lines, missed = coretime.report(runs, 1)
+    assert "runs at once: at most 2 on 1 cores" in lines and missed == ["2 runs at once on 1 cores"]
+
+
 def test_run_without_time_or_garbled_fails(tmp_path):
     put(tmp_path, "spec/sine/tt/run", MODULATOR_DECK, "ngspice died\n")
     out = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
@@ -113,6 +133,9 @@ def test_run_without_time_or_garbled_fails(tmp_path):
     put(tmp_path, "spec/sine/tt/run", MODULATOR_DECK, "Total analysis time (seconds) = lots\n")
     out = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert out.returncode == 1
+    put(tmp_path, "spec/sine/tt/run", MODULATOR_DECK, "Total analysis time (seconds) = 12\n")
+    out = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert out.returncode == 1 and "'run started at'" in out.stderr
 
 
 def test_empty_folder_fails(tmp_path):
@@ -120,3 +143,12 @@ def test_empty_folder_fails(tmp_path):
     assert out.returncode == 1
     out = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "missing")], capture_output=True, text=True)
     assert out.returncode == 1
+
+
+def test_samples_and_sweeps_count_at_their_corner():
+    assert coretime.corner_of("tt_sample_12") == "tt"
+    assert coretime.corner_of("ff_cold_imbalance_pf_-0.17") == "ff_cold"
+    assert coretime.corner_of("ss_hot") == "ss_hot"
+    runs = [fake("offset", "tt_sample_1", 50.0, 100.0, 0, 50), fake("offset", "tt_sample_2", 70.0, 100.0, 0, 70)]
+    lines, _ = coretime.report(runs, 2)
+    assert any("at tt: 0.600 core-seconds a cycle over 200 cycles" in x for x in lines)

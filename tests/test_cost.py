@@ -42,6 +42,16 @@ def test_record_reads_both_corners_and_writes_the_table(tmp_path):
     assert "| tt | 1.200 | 0.500 | 2.40 | 1237 / 900 | 225 / 150 |" in text
     assert "ff_cold costs 1.20x tt a cycle in this tree, against 3.17x" in text
     assert "| 0 | -0.882 | -1.049 | -0.167 |" in text
+    assert "Worst move 0.167 fF: within the gate of 0.3 fF." in text
+
+
+def test_record_says_when_a_move_is_over_the_gate(tmp_path):
+    # a negative move over the gate, then a positive one, beside smaller ones of the other sign
+    for old, new in (("move_m250_ff=0.167", "move_m250_ff=-1.262"), ("move_p250_ff=0.046", "move_p250_ff=0.5")):
+        cost.write_record(OUT.replace(old, new), tmp_path / "cost.md", "a test machine")
+        text = (tmp_path / "cost.md").read_text()
+        worst = new.split("=")[1].lstrip("-")
+        assert f"Worst move {float(worst):.3f} fF: over the gate of 0.3 fF." in text
 
 
 def test_record_refuses_a_missing_corner_or_figure():

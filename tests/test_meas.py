@@ -333,3 +333,22 @@ def test_undecided_cycles_refuses_bad_records():
     oa[5] = np.nan
     with pytest.raises(MeasError):
         modulator.undecided_cycles(t, oa, ob, win, 1.8)
+
+
+def test_changes_outside_the_window_known_answer_and_refusals():
+    from meas import modulator
+    t = np.linspace(0, 4e-6, 8001)
+    phase = (t % 1e-6) / 1e-6
+    win = np.where((phase > 0.2) & (phase < 0.3), 1.8, 0.0)
+    # Y moves at 0.25 us (inside), at 1.25 us (inside) and at 2.6 us (outside)
+    y = np.where(t > 0.25e-6, 1.8, 0.0)
+    y = np.where(t > 1.25e-6, 0.0, y)
+    y = np.where(t > 2.6e-6, 1.8, y)
+    assert modulator.changes_outside(t, y, win, 1.8) == 1
+    assert modulator.changes_outside(t, 1.8 - y, win, 1.8) == 1
+    assert modulator.changes_outside(t, np.where(t > 0.25e-6, 1.8, 0.0), win, 1.8) == 0
+    with pytest.raises(MeasError):
+        modulator.changes_outside(t[:-1], y, win, 1.8)
+    y[3] = np.inf
+    with pytest.raises(MeasError):
+        modulator.changes_outside(t, y, win, 1.8)

@@ -288,3 +288,46 @@ def test_subckt_caps_group_by_nets():
         blocks.subckt_caps(NETLIST, "integ1")
     with pytest.raises(MeasError):
         blocks.cap_units(NETLIST)
+
+
+# the model's integ1 runs play back the phase generator's recorded clocks
+
+def test_pwl_points_keep_corners_and_drop_what_the_tolerance_allows():
+    t = np.arange(11) * 1e-9
+    v = np.where(t <= 5e-9, t / 5e-9, 1.0 - (t - 5e-9) / 5e-9) * 1.8   # a triangle with its corner at 5 ns
+    assert blocks.pwl_points(t, v) == [0, 5, 10]
+    bumped = v.copy()
+    bumped[2] += 2e-3                                                     # over 1 mV: kept
+    assert blocks.pwl_points(t, bumped) == [0, 1, 2, 3, 5, 10]   # the bump and the ramp on either side
+    small = v.copy()
+    small[7] -= 0.5e-3                                                    # under 1 mV: dropped
+    assert blocks.pwl_points(t, small) == [0, 5, 10]
+
+
+def _clock_file(path, rows=200, columns=2 * len(blocks.CLOCK_NODES)):
+    t = np.linspace(0, 11e-6, rows)
+    data = np.column_stack([t if k % 2 == 0 else (t > 5e-6) * 1.8 for k in range(columns)])
+    np.savetxt(path, data)
+    return path
+
+
+def test_clock_sources_play_every_node_with_rising_times(tmp_path):
+    lines = blocks.clock_sources(str(_clock_file(tmp_path / "c.dat")))
+    sources = [x for x in lines if x.startswith("vk")]
+    assert [s.split()[1] for s in sources] == list(blocks.CLOCK_NODES)
+    text = "\n".join(lines)
+    for body in text.split("pwl(")[1:]:
+        words = body.split(")")[0].replace("+", " ").split()
+        times = [float(w) for w in words[0::2]]
+        assert all(b - a >= blocks.PWL_MIN_S for a, b in zip(times, times[1:]))
+        assert float(words[-1]) == pytest.approx(1.8) and float(words[1]) == 0.0
+
+
+def test_clock_sources_refuse_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.clock_sources(str(tmp_path / "none.dat"))
+    with pytest.raises(blocks.BlockError):
+        blocks.clock_sources(str(_clock_file(tmp_path / "few.dat", columns=4)))
+    (tmp_path / "bad.dat").write_text("0 0.5 x\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.clock_sources(str(tmp_path / "bad.dat"))

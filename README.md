@@ -121,13 +121,22 @@ last line reads **SIGNOFF PASS** is signed off; `SIGNOFF OPEN` means every faili
 `signoff/pending`. Both commands install what Python needs when it is missing (`make setup`: pytest,
 numpy, matplotlib, and pydsm with the BLAS headers it builds against).
 
-    make typical     # the main job: the whole modulator at typical, static means and the sine record (~60 min)
+    make typical     # the main job: the whole modulator at typical, static means first, then the sine record
     make test        # the tests: netlists from xschem, then the measurement code's tests (pytest)
 
+`make typical` starts the 1,195-cycle sine record and the three static points side by side (four
+ngspice runs, one core each); the static means and the model's agreement print first, then the sine
+fit, tracking error and supply current.
+
 `.ci/run` does both from a clean clone (it installs what it uses), then runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`, its wall time and each bench's core time
-(ngspice's own CPU time, summed over the bench's runs), their sum against the budget of 200
-core-minutes, and the whole modulator's core-seconds a clock cycle at each corner.
+configuration in `signoff/` with as many jobs as cores and prints `signoff/pending`, its wall time and,
+from `benches/coretime.py`, each bench's whole-modulator cycles, ngspice runs and core time, their
+sums, the longest chain of runs and when it started, the most runs at once, and the core-seconds a
+cycle at each corner. It fails when the counted budget is missed: more than 9,000 whole-modulator
+cycles, more runs at once than cores, a chain over 1,200 cycles or started late, or ff_cold over 1.5x
+tt a cycle. `make cost` records the cost a cycle against the base circuit and the solver settings'
+effect on the static means (doc/cost.md); `make crossings` runs each block's shortest bench at the
+crossings (doc/crossings.md).
 
 ## Layout of the repository
 

@@ -1,6 +1,8 @@
 # Crossing runs
 
-Each block's shortest bench runs once at the crossings that the supply, temperature and passive ranges allow beside the signed-off corners: fast and hot at low supply, slow and cold, and the passives against the transistors. The runs are made by `python3 benches/crossings.py` through `signoff sim benches/crossings.toml`, on the schematics with `ota` and `integ1` extracted (C only), without mismatch. A figure is judged against the rows of `signoff/madrona.limits.toml` and `signoff/madrona.toml` that hold at that corner; a run that fails or prints no figure is listed as failed.
+Each block's shortest bench runs once at the crossings that the supply, temperature and passive ranges allow beside the signed-off corners: fast and hot at low supply, slow and cold, and the passives against the transistors. The runs are made by `python3 benches/crossings.py` through `signoff sim benches/crossings.toml`, on the schematics with `ota` and `integ1` extracted (C only), without mismatch. A figure is judged against the rows of `signoff/madrona.limits.toml`, `signoff/madrona.toml`, `signoff/ota.toml` and `signoff/integ1.toml` that hold at that corner. Rows drawn over mismatch samples are not judged here. A run that fails or prints no figure is listed as failed.
+
+Run by `make crossings` on 2026-12-23 17:55 UTC, on the tree of commit 69e45e1 with uncommitted changes.
 
 ## Corners
 
@@ -17,11 +19,83 @@ Each block's shortest bench runs once at the crossings that the supply, temperat
 |---|---|
 | startup | bias start-up after a 10 us and a 2 ms supply ramp, against the live operating point |
 | vcm | common-mode buffer loop gain and settling on the chip's load |
-| comparator | offset by binary search (offset_mv, INP - INN at the trip point) and the time from LAT rising to both Y and YB past half supply for 1 mV beyond the trip point (decide_ns), against the time the SR latch accepts a decision (window_ns, LAT rising to WIN falling) |
+| phases | non-overlap gaps, early-phase lead and the comparator's decision window (window_ns, LAT rising to WIN falling), the phase generator loaded by the whole modulator (18.5 us) |
+| comparator | offset by binary search (offset_mv, INP - INN at the trip point) and the time from LAT rising to both Y and YB past half supply for 1 mV beyond the trip point (decide_ns) |
+| trim_step | the trim array alone between ideal integrators: each bit's charge in both signs, full scale, mean step and DNL, without mismatch (benches/trim_step.sp) |
 | switches | on-resistance of each lvt transmission gate over 0.3..0.9 V, worst value and max/min ratio; plain4 is a gate of plain devices kept as a reference |
-| phases | non-overlap gaps, early-phase lead and the comparator's window, the phase generator loaded by the whole modulator (18.5 us) |
 | ota | the OTA's own DC gain with its clocked SC common-mode feedback, closed at DC (benches/ota_alone.sp) |
 | integ1_alone | Cfb1/Cint1 a side by charge transfer through the cell's own switches (benches/integ1_alone.sp) |
+| ota1 | first integrator's loop gain and phase margin, differential and common mode, in both phases, about the operating point of a 16-cycle transient of the whole modulator |
+| ota2 | second integrator's loop gain and phase margin, as ota1; integ2's only bench |
+
+## Misses
+
+- ota1 at ff_hot_low: the run failed (the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ff_hot_low/spec/ota1/ff_hot_low/command.log)
+- ota1 at ss_res_low: the run failed (the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ss_res_low/spec/ota1/ss_res_low/command.log)
+
+These figures meet their rows with less than a quarter of the limit (or of the band) to spare:
+
+| bench | corner | figure | value | limit | room |
+|---|---|---|---|---|---|
+| phases | ff_res_high | gap_ns | 5.89 | min 5 | 18% |
+| phases | ff_res_high | window_ns | 5.75 | min 5 | 15% |
+| integ1_alone | ss_cold | ratio | 0.02525..0.02526 | min 0.0245 max 0.0255 | 24% |
+| integ1_alone | ss_res_low | ratio | 0.02468..0.0247 | min 0.0245 max 0.0255 | 18% |
+| integ1_alone | ff_res_high | ratio | 0.02525..0.02525 | min 0.0245 max 0.0255 | 25% |
+| ota2 | ff_hot_low | pm_deg | 67.84 | min 60 | 13% |
+| ota2 | ff_hot_low | cm_pm_deg | 69.12 | min 60 | 15% |
+| ota2 | ss_cold | pm_deg | 67.32 | min 60 | 12% |
+| ota2 | ss_cold | cm_pm_deg | 69.29 | min 60 | 15% |
+| ota2 | ss_res_low | pm_deg | 64.93 | min 60 | 8% |
+| ota2 | ss_res_low | cm_pm_deg | 69.49 | min 60 | 16% |
+| ota2 | ff_res_high | pm_deg | 67.72 | min 60 | 13% |
+| ota2 | ff_res_high | cm_pm_deg | 68.86 | min 60 | 15% |
+
+## Comparator decision against the decision window
+
+The comparator's slowest decision for 1 mV (`comparator.decide_ns`) is set against the phase generator's window at the same corner (`phases.window_ns`, LAT rising to WIN falling). It must take at most 50% of the window, so that a decision twice as slow still sets the SR latch before WIN falls. This is a check of the crossing runs, not a row of the specification.
+
+| corner | decide (ns) | window (ns) | slack (ns) | share of the window | verdict |
+|---|---|---|---|---|---|
+| ff_hot_low | 1.53 | 10.3 | 8.75 | 15% | pass |
+| ss_cold | 2.19 | 12.1 | 9.86 | 18% | pass |
+| ss_res_low | 2.19 | 12.1 | 9.89 | 18% | pass |
+| ff_res_high | 1.15 | 5.75 | 4.6 | 20% | pass |
+
+## Trim array without mismatch
+
+The run holds no mismatch, so its DNL is the array's systematic part, which the mismatch of `trim_dnl` adds to. It is held to that row's limits on its own. The mean step follows the MIM corner, which the trim procedure reads on each die.
+
+| corner | mean step (fF) | DNL (fF) | limit (fF) | verdict |
+|---|---|---|---|---|
+| ff_hot_low | 10.04 | -0.0042 | -2.5..2.5 | pass |
+| ss_cold | 12.16 | 0 | -2.5..2.5 | pass |
+| ss_res_low | 8.19 | 0 | -2.5..2.5 | pass |
+| ff_res_high | 12.16 | 0 | -2.5..2.5 | pass |
+
+## Mid-rail gates at slow, cold and low supply (R5)
+
+Each lvt transmission gate of the cells is swept over 0.3..0.9 V of signal with its gates at the rails. The worst on-resistance over the crossings is below, with the corner that gave it.
+
+| gate | n / p width | where | worst on-resistance | max / min over the sweep | corner |
+|---|---|---|---|---|---|
+| tg4 | 4 / 4 um | integ1: electrode gates into SA/SB, Cint1's output gates | 5.91 kohm | 22.2 | ss_cold |
+| tg2 | 2 / 2 um | integ1: SA/SB to VCM; integ2: sampling gates | 13.1 kohm | 23.3 | ss_cold |
+| tg1 | 1 / 1 um | integ1: autozero, reset, Cfb1 to VCM and its steering; integ2: Cs2 to VCM, Cfb2, reset; ota: SC CMFB; trim: TP to VCM | 28.4 kohm | 23.2 | ss_cold |
+| tgsel | 0.42 / 0.84 um | trim: select gates of bits 0..2 (bits 3 and 4 use 1 / 2 um) | 47.6 kohm | 12.9 | ss_cold |
+| plain4 | 4 / 4 um | reference of plain devices, not used on a mid-rail node | 1.02 Mohm | 3.19e+03 | ss_cold |
+
+The worst on-resistance of a gate in use is tgsel's 47.6 kohm at ss_cold.
+
+In a phase of 480 ns, a capacitor charged from an ideal source through gates in series is left with exp(-T/tau) of its step. Every gate is taken at its worst point of the sweep. Cint1's figure is a bound, since OTA1 drives it through the gate with the summing node's capacitance in series.
+
+| network | gates | on-resistance | tau (ns) | T / tau | unsettled |
+|---|---|---|---|---|---|
+| Cint1, 10 pF, behind its output gate | tg4 | 5.91 kohm | 59.1 | 8.12 | 0.0003 |
+| Cfb1a or Cfb1b, 0.25 pF, behind its gate to VCM and its steering gate | tg1 + tg1 | 56.9 kohm | 14.2 | 33.8 | 2.2e-15 |
+| Cs2, 4 pF, sampling v1 behind its input gate and its gate to VCM | tg2 + tg1 | 41.5 kohm | 166 | 2.89 | 0.056 |
+
+At the worst point the 10 pF / 0.25 pF network is left with 0.0003 of its step. The sensor's charge and the feedback charge reach Cint1 through the same output gate, so what is left scales the first integrator's gain, which the second-order loop tolerates, and not the ratio of input to feedback that sets the reading. Cs2's 0.056 likewise scales the second integrator's gain, which moves the loop's noise shaping a little and leaves the reading alone. These are bounds, because v1 and the summing nodes stay close to 0.6 V while each gate's on-resistance spans the max / min ratio above over the sweep.
 
 ## Results
 
@@ -35,31 +109,46 @@ Each block's shortest bench runs once at the crossings that the supply, temperat
 | vcm | ss_cold | ugf_hz = 1.363e+05<br>t0_db = 42.94<br>vcm_avg = 0.6008<br>ivdd_vcm = -1.016e-05<br>ivdd_bias = -2.492e-05<br>vcm_max = 0.6226<br>vcm_min = 0.5779<br>isup_vcm_ua = 10.16<br>vcm_spike_mv = 44.74<br>vcm_v = 0.6008<br>vcm_at_end = 0.6005..0.6008<br>vcm_phase_err_mv = 0.3313<br>vcm_err_mv = 0.835<br>pm_deg_0 = 89.99<br>pm_deg = 89.99 | pass |
 | vcm | ss_res_low | ugf_hz = 2.04e+05<br>t0_db = 43.07<br>vcm_avg = 0.6007<br>ivdd_vcm = -1.501e-05<br>ivdd_bias = -3.731e-05<br>vcm_max = 0.6267<br>vcm_min = 0.5729<br>isup_vcm_ua = 15.02<br>vcm_spike_mv = 53.86<br>vcm_v = 0.6007<br>vcm_at_end = 0.6003..0.6006<br>vcm_phase_err_mv = 0.3792<br>vcm_err_mv = 0.6801<br>pm_deg_0 = 89.92<br>pm_deg = 89.92 | pass |
 | vcm | ff_res_high | ugf_hz = 1.329e+05<br>t0_db = 42.35<br>vcm_avg = 0.6008<br>ivdd_vcm = -1.075e-05<br>ivdd_bias = -2.459e-05<br>vcm_max = 0.6224<br>vcm_min = 0.5778<br>isup_vcm_ua = 10.75<br>vcm_spike_mv = 44.65<br>vcm_v = 0.6008<br>vcm_at_end = 0.6004..0.6007<br>vcm_phase_err_mv = 0.3461<br>vcm_err_mv = 0.7486<br>pm_deg_0 = 90.08<br>pm_deg = 90.08 | pass |
-| comparator | ff_hot_low | offset_mv = -0.01562<br>decide_pos_ns = 1.367<br>decide_neg_ns = 1.37<br>decide_ns = 1.37<br>window_ns = 6.283 | no row |
-| comparator | ss_cold | offset_mv = 0.01562<br>decide_pos_ns = 2.01<br>decide_neg_ns = 1.96<br>decide_ns = 2.01<br>window_ns = 9.228 | no row |
-| comparator | ss_res_low | offset_mv = 0.01562<br>decide_pos_ns = 2.014<br>decide_neg_ns = 1.961<br>decide_ns = 2.014<br>window_ns = 5.706 | no row |
-| comparator | ff_res_high | offset_mv = 0.01562<br>decide_pos_ns = 0.9686<br>decide_neg_ns = 1.017<br>decide_ns = 1.017<br>window_ns = 8.349 | no row |
-| switches | ff_hot_low | ron_max_tg4_ohm = 1186<br>ron_ratio_tg4 = 3.614<br>ron_max_tg2_ohm = 2400<br>ron_ratio_tg2 = 3.531<br>ron_max_tg1_ohm = 4842<br>ron_ratio_tg1 = 3.543<br>ron_max_tg05_ohm = 9776<br>ron_ratio_tg05 = 3.403<br>ron_max_plain4_ohm = 7224<br>ron_ratio_plain4 = 19.96 | no row |
-| switches | ss_cold | ron_max_tg4_ohm = 5909<br>ron_ratio_tg4 = 22.16<br>ron_max_tg2_ohm = 1.31e+04<br>ron_ratio_tg2 = 23.26<br>ron_max_tg1_ohm = 2.844e+04<br>ron_ratio_tg1 = 23.19<br>ron_max_tg05_ohm = 6.792e+04<br>ron_ratio_tg05 = 23.4<br>ron_max_plain4_ohm = 1.023e+06<br>ron_ratio_plain4 = 3193 | no row |
-| switches | ss_res_low | ron_max_tg4_ohm = 5909<br>ron_ratio_tg4 = 22.16<br>ron_max_tg2_ohm = 1.31e+04<br>ron_ratio_tg2 = 23.26<br>ron_max_tg1_ohm = 2.844e+04<br>ron_ratio_tg1 = 23.19<br>ron_max_tg05_ohm = 6.792e+04<br>ron_ratio_tg05 = 23.4<br>ron_max_plain4_ohm = 1.023e+06<br>ron_ratio_plain4 = 3193 | no row |
-| switches | ff_res_high | ron_max_tg4_ohm = 285.7<br>ron_ratio_tg4 = 1.603<br>ron_max_tg2_ohm = 598.5<br>ron_ratio_tg2 = 1.645<br>ron_max_tg1_ohm = 1238<br>ron_ratio_tg1 = 1.646<br>ron_max_tg05_ohm = 2569<br>ron_ratio_tg05 = 1.57<br>ron_max_plain4_ohm = 438<br>ron_ratio_plain4 = 2.472 | no row |
-| phases | ff_hot_low | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.4<br>gap21_ns = 12.74<br>gap_ns = 12.74<br>lead1_ns = 4.3<br>lead2_ns = 4.45<br>lead_ns = 4.3<br>window_ns = 13.29 | pass |
-| phases | ss_cold | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 14.74<br>gap21_ns = 15.1<br>gap_ns = 14.74<br>lead1_ns = 5<br>lead2_ns = 5.06<br>lead_ns = 5<br>window_ns = 14.55 | pass |
-| phases | ss_res_low | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 15.11<br>gap21_ns = 14.92<br>gap_ns = 14.92<br>lead1_ns = 5<br>lead2_ns = 4.96<br>lead_ns = 4.96<br>window_ns = 14.93 | pass |
-| phases | ff_res_high | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.751e-05<br>p2b_on = 1.751e-05<br>lat_up = 1.75e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.8e-05<br>p2b_off = 1.8e-05<br>p1_on = 1.801e-05<br>p1b_on = 1.801e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 7.29<br>gap21_ns = 7.24<br>gap_ns = 7.24<br>lead1_ns = 2.34<br>lead2_ns = 2.28<br>lead_ns = 2.28<br>window_ns = 7.19 | pass |
-| ota | ff_hot_low | vod_p1a = 0.09998<br>vid_p1a = 2.164e-05<br>vod_p1b = -0.09998<br>vid_p1b = -2.173e-05<br>vod_p2a = 0.09998<br>vid_p2a = 2.163e-05<br>vod_p2b = -0.09998<br>vid_p2b = -2.172e-05<br>vcm_out = 0.5518<br>vcm_outn = 0.6517<br>gain_p1_db = 73.28<br>gain_p2_db = 73.28<br>gain_db = 73.28<br>out_cm_v = 0.6017 | pass |
-| ota | ss_cold | vod_p1a = 0.09998<br>vid_p1a = 1.566e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.566e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.566e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.566e-05<br>vcm_out = 0.5488<br>vcm_outn = 0.6488<br>gain_p1_db = 76.1<br>gain_p2_db = 76.1<br>gain_db = 76.1<br>out_cm_v = 0.5988 | pass |
-| ota | ss_res_low | vod_p1a = 0.09998<br>vid_p1a = 1.566e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.566e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.566e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.566e-05<br>vcm_out = 0.5488<br>vcm_outn = 0.6488<br>gain_p1_db = 76.1<br>gain_p2_db = 76.1<br>gain_db = 76.1<br>out_cm_v = 0.5988 | pass |
-| ota | ff_res_high | vod_p1a = 0.09998<br>vid_p1a = 1.593e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.593e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.593e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.593e-05<br>vcm_out = 0.5516<br>vcm_outn = 0.6516<br>gain_p1_db = 75.95<br>gain_p2_db = 75.95<br>gain_db = 75.95<br>out_cm_v = 0.6016 | pass |
-| integ1_alone | ff_hot_low | n0 = 0.5997<br>n1 = 0.6581<br>n2 = 0.5966<br>p0 = 0.5998<br>p1 = 0.5382<br>p2 = 0.5964<br>vr = 1.2<br>vc = 0.6<br>vs = 3.052e-09<br>step_up_a_mv = 14.59<br>step_down_a_mv = -15.37<br>ratio = 0.02494..0.02497 | pass |
+| phases | ff_hot_low | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.75e-05<br>win_off = 1.752e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 11.82<br>gap21_ns = 10.31<br>gap_ns = 10.31<br>lead1_ns = 2.8<br>lead2_ns = 3.22<br>lead_ns = 2.8<br>window_ns = 10.28 | pass |
+| phases | ss_cold | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.85<br>gap21_ns = 13.84<br>gap_ns = 13.84<br>lead1_ns = 4.01<br>lead2_ns = 4.56<br>lead_ns = 4.01<br>window_ns = 12.05 | pass |
+| phases | ss_res_low | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.68<br>gap21_ns = 13.87<br>gap_ns = 13.68<br>lead1_ns = 4.02<br>lead2_ns = 4.56<br>lead_ns = 4.02<br>window_ns = 12.08 | pass |
+| phases | ff_res_high | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.751e-05<br>p2b_on = 1.751e-05<br>lat_up = 1.75e-05<br>win_off = 1.751e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.8e-05<br>p2b_off = 1.8e-05<br>p1_on = 1.801e-05<br>p1b_on = 1.801e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 6.61<br>gap21_ns = 5.89<br>gap_ns = 5.89<br>lead1_ns = 1.42<br>lead2_ns = 1.69<br>lead_ns = 1.42<br>window_ns = 5.75 | pass |
+| comparator | ff_hot_low | offset_mv = 0.01562<br>decide_pos_ns = 1.532<br>decide_neg_ns = 1.52<br>decide_ns = 1.532 | no row |
+| comparator | ss_cold | offset_mv = 0.01562<br>decide_pos_ns = 2.195<br>decide_neg_ns = 2.133<br>decide_ns = 2.195 | no row |
+| comparator | ss_res_low | offset_mv = 0.01562<br>decide_pos_ns = 2.195<br>decide_neg_ns = 2.133<br>decide_ns = 2.195 | no row |
+| comparator | ff_res_high | offset_mv = 0.01562<br>decide_pos_ns = 1.085<br>decide_neg_ns = 1.148<br>decide_ns = 1.148 | no row |
+| trim_step | ff_hot_low | bit0_pos_ff = 10.04<br>bit0_neg_ff = 10.04<br>bit1_pos_ff = 20.07<br>bit1_neg_ff = 20.07<br>bit2_pos_ff = 40.14<br>bit2_neg_ff = 40.14<br>bit3_pos_ff = 80.28<br>bit3_neg_ff = 80.28<br>bit4_pos_ff = 160.6<br>bit4_neg_ff = 160.6<br>full_pos_ff = 311.1<br>full_neg_ff = -311.1<br>superposition_ff = 0.0052<br>zero_ff = 0.0004<br>zero_drift_ff = 0<br>mean_step_ff = 10.04<br>dnl_ff = -0.0042<br>dnl_from_code = -16 | no row |
+| trim_step | ss_cold | bit0_pos_ff = 12.16<br>bit0_neg_ff = 12.16<br>bit1_pos_ff = 24.32<br>bit1_neg_ff = 24.32<br>bit2_pos_ff = 48.63<br>bit2_neg_ff = 48.63<br>bit3_pos_ff = 97.27<br>bit3_neg_ff = 97.27<br>bit4_pos_ff = 194.5<br>bit4_neg_ff = 194.5<br>full_pos_ff = 376.9<br>full_neg_ff = -376.9<br>superposition_ff = -0<br>zero_ff = -0<br>zero_drift_ff = 0<br>mean_step_ff = 12.16<br>dnl_ff = 0<br>dnl_from_code = 15 | no row |
+| trim_step | ss_res_low | bit0_pos_ff = 8.19<br>bit0_neg_ff = 8.19<br>bit1_pos_ff = 16.38<br>bit1_neg_ff = 16.38<br>bit2_pos_ff = 32.76<br>bit2_neg_ff = 32.76<br>bit3_pos_ff = 65.52<br>bit3_neg_ff = 65.52<br>bit4_pos_ff = 131<br>bit4_neg_ff = 131<br>full_pos_ff = 253.9<br>full_neg_ff = -253.9<br>superposition_ff = -0<br>zero_ff = -0<br>zero_drift_ff = 0<br>mean_step_ff = 8.19<br>dnl_ff = 0<br>dnl_from_code = 15 | no row |
+| trim_step | ff_res_high | bit0_pos_ff = 12.16<br>bit0_neg_ff = 12.16<br>bit1_pos_ff = 24.32<br>bit1_neg_ff = 24.32<br>bit2_pos_ff = 48.63<br>bit2_neg_ff = 48.63<br>bit3_pos_ff = 97.27<br>bit3_neg_ff = 97.27<br>bit4_pos_ff = 194.5<br>bit4_neg_ff = 194.5<br>full_pos_ff = 376.9<br>full_neg_ff = -376.9<br>superposition_ff = -0<br>zero_ff = -0<br>zero_drift_ff = 0<br>mean_step_ff = 12.16<br>dnl_ff = 0<br>dnl_from_code = 15 | no row |
+| switches | ff_hot_low | ron_max_tg4_ohm = 1186<br>ron_ratio_tg4 = 3.614<br>ron_max_tg2_ohm = 2400<br>ron_ratio_tg2 = 3.531<br>ron_max_tg1_ohm = 4842<br>ron_ratio_tg1 = 3.543<br>ron_max_tgsel_ohm = 8654<br>ron_ratio_tgsel = 2.456<br>ron_max_plain4_ohm = 7224<br>ron_ratio_plain4 = 19.96 | no row |
+| switches | ss_cold | ron_max_tg4_ohm = 5909<br>ron_ratio_tg4 = 22.16<br>ron_max_tg2_ohm = 1.31e+04<br>ron_ratio_tg2 = 23.26<br>ron_max_tg1_ohm = 2.844e+04<br>ron_ratio_tg1 = 23.19<br>ron_max_tgsel_ohm = 4.758e+04<br>ron_ratio_tgsel = 12.9<br>ron_max_plain4_ohm = 1.023e+06<br>ron_ratio_plain4 = 3193 | no row |
+| switches | ss_res_low | ron_max_tg4_ohm = 5909<br>ron_ratio_tg4 = 22.16<br>ron_max_tg2_ohm = 1.31e+04<br>ron_ratio_tg2 = 23.26<br>ron_max_tg1_ohm = 2.844e+04<br>ron_ratio_tg1 = 23.19<br>ron_max_tgsel_ohm = 4.758e+04<br>ron_ratio_tgsel = 12.9<br>ron_max_plain4_ohm = 1.023e+06<br>ron_ratio_plain4 = 3193 | no row |
+| switches | ff_res_high | ron_max_tg4_ohm = 285.7<br>ron_ratio_tg4 = 1.603<br>ron_max_tg2_ohm = 598.5<br>ron_ratio_tg2 = 1.645<br>ron_max_tg1_ohm = 1238<br>ron_ratio_tg1 = 1.646<br>ron_max_tgsel_ohm = 2898<br>ron_ratio_tgsel = 1.428<br>ron_max_plain4_ohm = 438<br>ron_ratio_plain4 = 2.472 | no row |
+| ota | ff_hot_low | vod_p1a = 0.09998<br>vid_p1a = 2.164e-05<br>vod_p1b = -0.09998<br>vid_p1b = -2.173e-05<br>vod_p2a = 0.09998<br>vid_p2a = 2.163e-05<br>vod_p2b = -0.09998<br>vid_p2b = -2.172e-05<br>vcm_out = 0.5517<br>vcm_outn = 0.6517<br>gain_p1_db = 73.28<br>gain_p2_db = 73.28<br>gain_db = 73.28<br>out_cm_v = 0.6017 | pass |
+| ota | ss_cold | vod_p1a = 0.09998<br>vid_p1a = 1.561e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.561e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.561e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.561e-05<br>vcm_out = 0.5488<br>vcm_outn = 0.6488<br>gain_p1_db = 76.13<br>gain_p2_db = 76.13<br>gain_db = 76.13<br>out_cm_v = 0.5988 | pass |
+| ota | ss_res_low | vod_p1a = 0.09998<br>vid_p1a = 1.561e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.561e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.561e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.561e-05<br>vcm_out = 0.5488<br>vcm_outn = 0.6488<br>gain_p1_db = 76.13<br>gain_p2_db = 76.13<br>gain_db = 76.13<br>out_cm_v = 0.5988 | pass |
+| ota | ff_res_high | vod_p1a = 0.09998<br>vid_p1a = 1.597e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.597e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.597e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.597e-05<br>vcm_out = 0.5516<br>vcm_outn = 0.6516<br>gain_p1_db = 75.93<br>gain_p2_db = 75.93<br>gain_db = 75.93<br>out_cm_v = 0.6016 | pass |
+| integ1_alone | ff_hot_low | n0 = 0.5997<br>n1 = 0.6581<br>n2 = 0.5966<br>p0 = 0.5998<br>p1 = 0.5382<br>p2 = 0.5964<br>vr = 1.2<br>vc = 0.6<br>vs = 3.052e-09<br>step_up_a_mv = 14.59<br>step_down_a_mv = -15.37<br>ratio = 0.02494..0.02496 | pass |
 | integ1_alone | ss_cold | n0 = 0.5996<br>n1 = 0.6579<br>n2 = 0.5949<br>p0 = 0.5996<br>p1 = 0.5368<br>p2 = 0.5951<br>vr = 1.2<br>vc = 0.6<br>vs = 4.664e-11<br>step_up_a_mv = 14.58<br>step_down_a_mv = -15.74<br>ratio = 0.02525..0.02526 | pass |
 | integ1_alone | ss_res_low | n0 = 0.5994<br>n1 = 0.6558<br>n2 = 0.5936<br>p0 = 0.5995<br>p1 = 0.5375<br>p2 = 0.5939<br>vr = 1.2<br>vc = 0.6<br>vs = 4.529e-11<br>step_up_a_mv = 14.09<br>step_down_a_mv = -15.54<br>ratio = 0.02468..0.0247 | pass |
-| integ1_alone | ff_res_high | n0 = 0.5991<br>n1 = 0.6559<br>n2 = 0.5914<br>p0 = 0.5992<br>p1 = 0.5348<br>p2 = 0.5917<br>vr = 1.2<br>vc = 0.6<br>vs = 4.241e-11<br>step_up_a_mv = 14.19<br>step_down_a_mv = -16.12<br>ratio = 0.02525..0.02525 | pass |
+| integ1_alone | ff_res_high | n0 = 0.5991<br>n1 = 0.6559<br>n2 = 0.5914<br>p0 = 0.5992<br>p1 = 0.5349<br>p2 = 0.5917<br>vr = 1.2<br>vc = 0.6<br>vs = 4.241e-11<br>step_up_a_mv = 14.19<br>step_down_a_mv = -16.12<br>ratio = 0.02525..0.02525 | pass |
+| ota1 | ff_hot_low | | failed |
+| ota1 | ss_cold | pm_p1_dm = 88.09<br>gain_db = 75.14<br>pm_p1_cm = 113.2<br>pm_p2_dm = 93.06<br>pm_p2_cm = 87.26<br>pm_deg = 88.09<br>cm_pm_deg = 87.26 | pass |
+| ota1 | ss_res_low | | failed |
+| ota1 | ff_res_high | pm_p1_dm = 82.93<br>gain_db = 75.02<br>pm_p1_cm = 89.17<br>pm_p2_dm = 87.32<br>pm_p2_cm = 79.54<br>pm_deg = 82.93<br>cm_pm_deg = 79.54 | pass |
+| ota2 | ff_hot_low | pm_p1_dm = 86.71<br>gain_db = 56.15<br>pm_p1_cm = 75.86<br>pm_p2_dm = 67.84<br>pm_p2_cm = 69.12<br>pm_deg = 67.84<br>cm_pm_deg = 69.12 | pass |
+| ota2 | ss_cold | pm_p1_dm = 88.56<br>gain_db = 56.42<br>pm_p1_cm = 75.79<br>pm_p2_dm = 67.32<br>pm_p2_cm = 69.29<br>pm_deg = 67.32<br>cm_pm_deg = 69.29 | pass |
+| ota2 | ss_res_low | pm_p1_dm = 88.66<br>gain_db = 55.89<br>pm_p1_cm = 76.09<br>pm_p2_dm = 64.93<br>pm_p2_cm = 69.49<br>pm_deg = 64.93<br>cm_pm_deg = 69.49 | pass |
+| ota2 | ff_res_high | pm_p1_dm = 83.41<br>gain_db = 56.63<br>pm_p1_cm = 74.13<br>pm_p2_dm = 67.72<br>pm_p2_cm = 68.86<br>pm_deg = 67.72<br>cm_pm_deg = 68.86 | pass |
+
+## Failed runs
+
+- ota1 at ff_hot_low: the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ff_hot_low/spec/ota1/ff_hot_low/command.log
+- ota1 at ss_res_low: the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ss_res_low/spec/ota1/ss_res_low/command.log
 
 ## Not run
 
 | bench | reason |
 |---|---|
-| ota1 | too long: the whole modulator runs a settled clocked transient before the AC |
-| ota2 | too long: the whole modulator runs a settled clocked transient before the AC |
-| static | too long: three 291 us records of the whole modulator |
+| static | too long: three 264-cycle records of the whole modulator and the model's block runs |

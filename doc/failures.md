@@ -199,6 +199,80 @@ Each failure met while designing, with its cause and its fix. Newest last.
   would have begun after an hour and ended past CI's limit. Fix: `static` runs it at ff_cold beside its
   three points (`benches/overload.py` holds the record and its reading), and `overload_recovery` reads
   `static.loop_recovery_cycles`.
+## simulation cost (counted budget)
+- **ff_cold cost 2.9x tt a cycle, and the phase generator was the cause.** `make cost` of the circuit
+  of ba3f904: 3.7 core-seconds a cycle at ff_cold against 1.1 at tt, 4170 Newton iterations a cycle
+  against 1230. The phase generator alone (loaded by capacitors) took 3530 iterations a cycle at
+  ff_cold and 930 at tt. Bisected on a lean redraw of it (88 transistors): the cost went with
+  temperature (1450 at tt and -40 C, 690 at ff and 27 C), and it vanished when the nfets of the logic
+  were 0.22 um or longer (710 at ff_cold with 0.3 um, 670 with only the nfets at 0.3 um). Every edge of
+  a 0.15 um nfet took about three times the iterations at -40 C, and the whole modulator pays every
+  iteration of every edge. Fix: every logic nfet at 0.25 um (phases, comparator, trim).
+- **The phase generator held 184 transistors and its edges came in long cascades.** Fix: a lean
+  redraw (96): one long-channel stage for the early-phase lead, three for the gap, each followed by a
+  squaring inverter, single-stage drivers, LAT straight from its NOR, the steering gated on the delayed
+  phase. `phases` bench: gap 5.9 (ff_cold) to 13.8 ns (ss_cold), lead 1.42 to 4.0 ns, window 5.8 to
+  12.8 ns.
+- **The comparator's own window was a slow RC ramp into an inverter.** Fix: WIN = nor(CK, PH2) from
+  the phase generator, high only in the P1-to-P2 gap, gates the SR latch; decision times 1.15 ns
+  (ff_cold) to 2.2 ns (ss_cold) for 1 mV, inside every corner's window.
+- **The trim array cost 18 % of a cycle for 48 transistors, after 122 in its first drawing.** The
+  first drawing decoded each bit with its own phase gates. Fix: one plate node TP switched to VREF,
+  VSS or VCM, and per bit a static transmission gate to TP and one lvt nfet to VCM (39 transistors).
+  `trim_step` with 20 seeds at tt: DNL -0.41 to +0.50 fF (3 sigma), zero code exactly zero.
+- **The extracted OTA simulated 139 transistors against 56 in its schematic.** Magic extracts every
+  finger as a device. Fix: `layout/merge.py` merges parallel fingers into one device of the summed
+  width, areas and perimeters with nf the count of fingers, which the kit's models read exactly as the
+  separate fingers (same current to seven digits, same mismatch spread in 150 samples), and drops
+  dummies whose four terminals share one net. The whole modulator ran 1.34x faster a cycle.
+- **Without breakpoints the latch stayed undecided in 5 to 7 % of the cycles.** Seen at tt and
+  ff_cold over 100 cycles at dC = 0, with v2 up to 78 mV: after LAT rose, OA and OB rose together in
+  one 0.6 ns step and then alternated point to point (trapezoidal ringing of the unstable mode), so
+  regeneration never started. Fix: the bench's breakpoint sources stay over the decision (2 to 8 ns
+  after CLK falls); the `comparator_decided` row counts undecided strobes in the static records.
+- **Looser solver settings moved the static means by more than 0.3 fF.** On 2 x 256-bit windows at
+  tt, against reltol 1e-3 with breakpoints every 1 ns from 2 to 17 ns: trtol 20 moved a mean by
+  -1.1 fF, trtol 40 by -1.6 fF; reltol 2e-3 with breakpoints only from 2 to 9 ns by -1.0 fF, with
+  breakpoints every 2 ns by -0.8 fF, with windows 2..7 and 12..16 ns by -1.1 fF, with 2..8 and 10..15 ns
+  by 0.35 fF. Each alone passed: reltol 2e-3 (0.06 fF) and breakpoints from 2 to 9 ns (0.21 fF). Kept:
+  reltol 2e-3 with breakpoints from 2 to 8 and from 11 to 17 ns, 0.21 fF (doc/cost.md), the windows
+  that cover the decision and the closing of the P2 switches at tt.
+- **CI's solver settings read the static mean at -0.25 pF about 1.2 fF low.** A throw-away sweep bench
+  (`signoff sim` at tt on the working tree after 69e45e1, 2 x 256-bit windows, the three points each
+  their own run) read -0.25 pF as -238.83 fF at reltol 5e-4 with breakpoints every 0.25 ns from 0.5 to
+  30 ns after both CLK edges, and -238.78 fF at reltol 1e-3 with breakpoints every 0.5 ns from 1 to
+  25 ns after both edges: the two finest settings agree within 0.05 fF. Every cheaper setting read
+  lower: CI's own (reltol 2e-3, 1 ns from 2 to 8 and 11 to 17 ns after the fall) -240.04 fF; the
+  earlier reference of doc/cost.md (reltol 1e-3, 1 ns from 2 to 17 ns) -239.83; reltol 2e-3 with
+  chgtol 1e-16 -239.74, with trtol 1 -239.85, with the 0.5 ns breakpoints after both edges -239.51;
+  reltol 1.5e-3 with them -239.09; reltol 1e-3 with them after the fall only -239.04, from 1 to 13 ns
+  only -239.65, with 1 ns breakpoints from 2 to 21 ns after both edges -239.59; reltol 1e-3 with
+  bypass off -239.76. So the 0.21 fF move that doc/cost.md first recorded was measured against a
+  reference that was itself 1 fF off. Cause: both the step near the switching edges (up to 25 ns
+  after each clock edge, the rise included) and the Newton tolerance count; neither alone is enough.
+  Not fixed: the converged settings cost 2.8x a cycle at tt (790 against 283 core-seconds for the
+  same record), which would undo the halved cost that the budget requires. `make cost` now holds CI's
+  settings against the converged reference, and the item stays in `signoff/pending`.
+- **The model's first integrator ran on ideal clocks, and its offset missed the transistors' by about
+  1 fF.** `static` at tt read the model 0.52 % of FS from the transistors (CI run of 69e45e1). The
+  model's integ1 runs drove the cell with ideal 2 ns edges and no steering delay; the same cell
+  clocked by the chip's phase generator read -0.09 fF of offset against +0.41 fF (`signoff sim` of
+  two block decks at tt), while the bench sensor and the real common-mode buffer moved it by 0.1 fF
+  or less. Fix: the model records the phase generator's clocks driving integ1 at this corner
+  (`model_clocks`, default tolerances) and plays them back, point by point within 1 mV, into its two
+  precise integ1 runs (75 core-seconds for the block runs at tt, against 35 on ideal clocks and 370
+  with the phase generator inside the precise runs). `static` at tt then read 0.388 % of FS. The
+  model's gain stays about 0.4 % under the transistors' (m250: -238.01 fF against -239.95 fF), part of
+  which is the solver's bias above.
+- **At two crossings the first integrator's loop-gain bench stopped on its own sign check.** `make
+  crossings`, ota1 at ff_hot_low and at ss_res_low: T(1 Hz) of the P2 differential loop had a real part
+  below zero (-56 + j528 and -119 + j1439) while T at 9 Hz and above had the right sign and every
+  margin met (P1 differential 86.8 and 84.0 degrees). In the frozen P2 state the summing nodes have no
+  DC path but leakage through the open switches and the bench's 1e15 H holds, so below about 5 Hz the
+  loop turns on that leakage; the clocked circuit never sees it, since a phase lasts 480 ns. Not
+  mended: the bench's check stays, and the two runs stand as listed misses in doc/crossings.md and
+  `signoff/pending`.
+
 ## decimator
 - **A bench error passed as a clean run.** Under Icarus 13 a `case` on a `string` stopped the bench
   with `VVP ERROR`, yet vvp exited 0. Fix: the bench switches on an enum, and `tb/rtl.py` fails on any
