@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modrun  # noqa: E402
-from meas import core, spectrum  # noqa: E402
+from meas import MeasError, core, spectrum  # noqa: E402
 from model import blocks, loop  # noqa: E402
 
 NBITS = 2 ** 16
@@ -51,7 +51,12 @@ def main():
         print(f"sndr_at_{-a}dbfs_db = {s:.2f}")
     print(f"sndr_db = {max(sndrs):.2f}")
     print(f"sndr_peak_dbfs = {AMPS_DBFS[int(np.argmax(sndrs))]}")
-    print(f"dr_db = {spectrum.dynamic_range_db(AMPS_DBFS, sndrs):.2f}")
+    try:
+        print(f"dr_db = {spectrum.dynamic_range_db(AMPS_DBFS, sndrs):.2f}")
+    except MeasError as e:
+        # the SNDRs stand; only the dynamic range, read off their small-signal part, is left unmeasured
+        print(f"# dr_db not measured: {e}")
+        print(f"model_sweep.py: dr_db not measured: {e}", file=sys.stderr)
 
     # the peak point's spectrum, for the datasheet
     peak = AMPS_DBFS[int(np.argmax(sndrs))]

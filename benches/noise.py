@@ -29,7 +29,7 @@ PARTS = {
 
 def deck(netlist_text, op, vdd, vref, name):
     state, expr, _ = PARTS[name]
-    net = statebench.network(netlist_text, state, op, vdd, vref, "ota1", False)
+    net = statebench.network(netlist_text, state, op, vdd, vref, "ota1", False, gmin=1e-11)
     # .noise needs an input source with an AC value; the input-referred figure is not used
     net = net.replace(f"Vref vref_s 0 {vref}", f"Vref vref_s 0 DC {vref} AC 1")
     return "\n".join([

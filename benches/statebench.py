@@ -90,7 +90,7 @@ OP_NODES = ["xdut.sa", "xdut.sb", "xdut.xint1.ca", "xdut.xint1.cb", "xdut.xota1.
             "xdut.out1n", "xdut.xota2.cmfb", "xdut.out2p", "xdut.out2n"]
 
 
-def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False):
+def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False, gmin=None):
     """Deck body of the frozen network in `state` ('p1' or 'p2').
 
     brk: 'ota1' or 'ota2', the OTA whose outputs carry the Middlebrook injection sources Vzp/Vzn and
@@ -104,9 +104,11 @@ def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False):
            ota_copy(netlist_text, "ota_h2", sh2, cm and brk == "ota2")]
     i1 = {"CA": v["xdut.xint1.ca"], "CB": v["xdut.xint1.cb"]} if state == "p1" else {}
     out.append(integ1_copy(netlist_text, "integ1_h", i1))
-    # at ss_cold the held network's operating point needs more than 100 iterations and a gmin of
-    # 1e-11 S (100 Gohm on every junction) for gmin stepping to finish; else it falls back to a transient
-    out.append(".options itl1=500 gmin=1e-11")
+    # at ss_cold the held network's operating point for .noise needs more than 100 iterations and a
+    # gmin of 1e-11 S (100 Gohm on every junction) for gmin stepping to finish; else it falls back to a
+    # transient. The loop-gain runs keep the default gmin: 1e-11 S turns the P2 loop below a few Hz
+    # at ff_cold, where the summing nodes' only DC path is leakage, and their sign check then stops
+    out.append(".options itl1=500" + (f" gmin={gmin:g}" if gmin else ""))
     out += [f"Vdd vdd 0 {vdd}", f"Vref vref_s 0 {vref}", "Rref vref_s vref 5", "Cref vref 0 100n",
             "Vrstn rstn 0 {}".format(vdd)]
     for sig, lvl in phase_levels(state, vdd).items():

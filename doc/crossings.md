@@ -2,7 +2,7 @@
 
 Each block's shortest bench runs once at the crossings that the supply, temperature and passive ranges allow beside the signed-off corners: fast and hot at low supply, slow and cold, and the passives against the transistors. The runs are made by `python3 benches/crossings.py` through `signoff sim benches/crossings.toml`, on the schematics with `ota` and `integ1` extracted (C only), without mismatch. A figure is judged against the rows of `signoff/madrona.limits.toml`, `signoff/madrona.toml`, `signoff/ota.toml` and `signoff/integ1.toml` that hold at that corner. Rows drawn over mismatch samples are not judged here. A run that fails or prints no figure is listed as failed.
 
-Run by `make crossings` on 2026-12-23 17:55 UTC, on the tree of commit 69e45e1 with uncommitted changes.
+Run by `make crossings` on 2026-12-23 19:29 UTC, on the tree of commit 49852c0 with uncommitted changes.
 
 ## Corners
 
@@ -30,8 +30,7 @@ Run by `make crossings` on 2026-12-23 17:55 UTC, on the tree of commit 69e45e1 w
 
 ## Misses
 
-- ota1 at ff_hot_low: the run failed (the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ff_hot_low/spec/ota1/ff_hot_low/command.log)
-- ota1 at ss_res_low: the run failed (the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ss_res_low/spec/ota1/ss_res_low/command.log)
+None: every figure with a row meets it at every crossing.
 
 These figures meet their rows with less than a quarter of the limit (or of the band) to spare:
 
@@ -42,11 +41,11 @@ These figures meet their rows with less than a quarter of the limit (or of the b
 | integ1_alone | ss_cold | ratio | 0.02525..0.02526 | min 0.0245 max 0.0255 | 24% |
 | integ1_alone | ss_res_low | ratio | 0.02468..0.0247 | min 0.0245 max 0.0255 | 18% |
 | integ1_alone | ff_res_high | ratio | 0.02525..0.02525 | min 0.0245 max 0.0255 | 25% |
-| ota2 | ff_hot_low | pm_deg | 67.84 | min 60 | 13% |
+| ota2 | ff_hot_low | pm_deg | 67.85 | min 60 | 13% |
 | ota2 | ff_hot_low | cm_pm_deg | 69.12 | min 60 | 15% |
-| ota2 | ss_cold | pm_deg | 67.32 | min 60 | 12% |
-| ota2 | ss_cold | cm_pm_deg | 69.29 | min 60 | 15% |
-| ota2 | ss_res_low | pm_deg | 64.93 | min 60 | 8% |
+| ota2 | ss_cold | pm_deg | 67.33 | min 60 | 12% |
+| ota2 | ss_cold | cm_pm_deg | 69.3 | min 60 | 15% |
+| ota2 | ss_res_low | pm_deg | 64.94 | min 60 | 8% |
 | ota2 | ss_res_low | cm_pm_deg | 69.49 | min 60 | 16% |
 | ota2 | ff_res_high | pm_deg | 67.72 | min 60 | 13% |
 | ota2 | ff_res_high | cm_pm_deg | 68.86 | min 60 | 15% |
@@ -57,9 +56,9 @@ The comparator's slowest decision for 1 mV (`comparator.decide_ns`) is set again
 
 | corner | decide (ns) | window (ns) | slack (ns) | share of the window | verdict |
 |---|---|---|---|---|---|
-| ff_hot_low | 1.53 | 10.3 | 8.75 | 15% | pass |
-| ss_cold | 2.19 | 12.1 | 9.86 | 18% | pass |
-| ss_res_low | 2.19 | 12.1 | 9.89 | 18% | pass |
+| ff_hot_low | 1.53 | 10.3 | 8.76 | 15% | pass |
+| ss_cold | 2.19 | 12.1 | 9.91 | 18% | pass |
+| ss_res_low | 2.19 | 12.1 | 9.92 | 18% | pass |
 | ff_res_high | 1.15 | 5.75 | 4.6 | 20% | pass |
 
 ## Trim array without mismatch
@@ -109,10 +108,10 @@ At the worst point the 10 pF / 0.25 pF network is left with 0.0003 of its step. 
 | vcm | ss_cold | ugf_hz = 1.363e+05<br>t0_db = 42.94<br>vcm_avg = 0.6008<br>ivdd_vcm = -1.016e-05<br>ivdd_bias = -2.492e-05<br>vcm_max = 0.6226<br>vcm_min = 0.5779<br>isup_vcm_ua = 10.16<br>vcm_spike_mv = 44.74<br>vcm_v = 0.6008<br>vcm_at_end = 0.6005..0.6008<br>vcm_phase_err_mv = 0.3313<br>vcm_err_mv = 0.835<br>pm_deg_0 = 89.99<br>pm_deg = 89.99 | pass |
 | vcm | ss_res_low | ugf_hz = 2.04e+05<br>t0_db = 43.07<br>vcm_avg = 0.6007<br>ivdd_vcm = -1.501e-05<br>ivdd_bias = -3.731e-05<br>vcm_max = 0.6267<br>vcm_min = 0.5729<br>isup_vcm_ua = 15.02<br>vcm_spike_mv = 53.86<br>vcm_v = 0.6007<br>vcm_at_end = 0.6003..0.6006<br>vcm_phase_err_mv = 0.3792<br>vcm_err_mv = 0.6801<br>pm_deg_0 = 89.92<br>pm_deg = 89.92 | pass |
 | vcm | ff_res_high | ugf_hz = 1.329e+05<br>t0_db = 42.35<br>vcm_avg = 0.6008<br>ivdd_vcm = -1.075e-05<br>ivdd_bias = -2.459e-05<br>vcm_max = 0.6224<br>vcm_min = 0.5778<br>isup_vcm_ua = 10.75<br>vcm_spike_mv = 44.65<br>vcm_v = 0.6008<br>vcm_at_end = 0.6004..0.6007<br>vcm_phase_err_mv = 0.3461<br>vcm_err_mv = 0.7486<br>pm_deg_0 = 90.08<br>pm_deg = 90.08 | pass |
-| phases | ff_hot_low | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.75e-05<br>win_off = 1.752e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 11.82<br>gap21_ns = 10.31<br>gap_ns = 10.31<br>lead1_ns = 2.8<br>lead2_ns = 3.22<br>lead_ns = 2.8<br>window_ns = 10.28 | pass |
-| phases | ss_cold | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.85<br>gap21_ns = 13.84<br>gap_ns = 13.84<br>lead1_ns = 4.01<br>lead2_ns = 4.56<br>lead_ns = 4.01<br>window_ns = 12.05 | pass |
-| phases | ss_res_low | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.68<br>gap21_ns = 13.87<br>gap_ns = 13.68<br>lead1_ns = 4.02<br>lead2_ns = 4.56<br>lead_ns = 4.02<br>window_ns = 12.08 | pass |
-| phases | ff_res_high | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.751e-05<br>p2b_on = 1.751e-05<br>lat_up = 1.75e-05<br>win_off = 1.751e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.8e-05<br>p2b_off = 1.8e-05<br>p1_on = 1.801e-05<br>p1b_on = 1.801e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 6.61<br>gap21_ns = 5.89<br>gap_ns = 5.89<br>lead1_ns = 1.42<br>lead2_ns = 1.69<br>lead_ns = 1.42<br>window_ns = 5.75 | pass |
+| phases | ff_hot_low | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.75e-05<br>win_off = 1.752e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 11.95<br>gap21_ns = 11.44<br>gap_ns = 11.44<br>lead1_ns = 2.8<br>lead2_ns = 3.22<br>lead_ns = 2.8<br>window_ns = 10.29 | pass |
+| phases | ss_cold | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.68<br>gap21_ns = 13.89<br>gap_ns = 13.68<br>lead1_ns = 4.02<br>lead2_ns = 4.56<br>lead_ns = 4.02<br>window_ns = 12.1 | pass |
+| phases | ss_res_low | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.67<br>gap21_ns = 13.89<br>gap_ns = 13.67<br>lead1_ns = 4.02<br>lead2_ns = 4.56<br>lead_ns = 4.02<br>window_ns = 12.11 | pass |
+| phases | ff_res_high | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.751e-05<br>p2b_on = 1.751e-05<br>lat_up = 1.75e-05<br>win_off = 1.751e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.8e-05<br>p2b_off = 1.8e-05<br>p1_on = 1.801e-05<br>p1b_on = 1.801e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 6.6<br>gap21_ns = 5.89<br>gap_ns = 5.89<br>lead1_ns = 1.42<br>lead2_ns = 1.69<br>lead_ns = 1.42<br>window_ns = 5.75 | pass |
 | comparator | ff_hot_low | offset_mv = 0.01562<br>decide_pos_ns = 1.532<br>decide_neg_ns = 1.52<br>decide_ns = 1.532 | no row |
 | comparator | ss_cold | offset_mv = 0.01562<br>decide_pos_ns = 2.195<br>decide_neg_ns = 2.133<br>decide_ns = 2.195 | no row |
 | comparator | ss_res_low | offset_mv = 0.01562<br>decide_pos_ns = 2.195<br>decide_neg_ns = 2.133<br>decide_ns = 2.195 | no row |
@@ -133,19 +132,14 @@ At the worst point the 10 pF / 0.25 pF network is left with 0.0003 of its step. 
 | integ1_alone | ss_cold | n0 = 0.5996<br>n1 = 0.6579<br>n2 = 0.5949<br>p0 = 0.5996<br>p1 = 0.5368<br>p2 = 0.5951<br>vr = 1.2<br>vc = 0.6<br>vs = 4.664e-11<br>step_up_a_mv = 14.58<br>step_down_a_mv = -15.74<br>ratio = 0.02525..0.02526 | pass |
 | integ1_alone | ss_res_low | n0 = 0.5994<br>n1 = 0.6558<br>n2 = 0.5936<br>p0 = 0.5995<br>p1 = 0.5375<br>p2 = 0.5939<br>vr = 1.2<br>vc = 0.6<br>vs = 4.529e-11<br>step_up_a_mv = 14.09<br>step_down_a_mv = -15.54<br>ratio = 0.02468..0.0247 | pass |
 | integ1_alone | ff_res_high | n0 = 0.5991<br>n1 = 0.6559<br>n2 = 0.5914<br>p0 = 0.5992<br>p1 = 0.5349<br>p2 = 0.5917<br>vr = 1.2<br>vc = 0.6<br>vs = 4.241e-11<br>step_up_a_mv = 14.19<br>step_down_a_mv = -16.12<br>ratio = 0.02525..0.02525 | pass |
-| ota1 | ff_hot_low | | failed |
-| ota1 | ss_cold | pm_p1_dm = 88.09<br>gain_db = 75.14<br>pm_p1_cm = 113.2<br>pm_p2_dm = 93.06<br>pm_p2_cm = 87.26<br>pm_deg = 88.09<br>cm_pm_deg = 87.26 | pass |
-| ota1 | ss_res_low | | failed |
-| ota1 | ff_res_high | pm_p1_dm = 82.93<br>gain_db = 75.02<br>pm_p1_cm = 89.17<br>pm_p2_dm = 87.32<br>pm_p2_cm = 79.54<br>pm_deg = 82.93<br>cm_pm_deg = 79.54 | pass |
-| ota2 | ff_hot_low | pm_p1_dm = 86.71<br>gain_db = 56.15<br>pm_p1_cm = 75.86<br>pm_p2_dm = 67.84<br>pm_p2_cm = 69.12<br>pm_deg = 67.84<br>cm_pm_deg = 69.12 | pass |
-| ota2 | ss_cold | pm_p1_dm = 88.56<br>gain_db = 56.42<br>pm_p1_cm = 75.79<br>pm_p2_dm = 67.32<br>pm_p2_cm = 69.29<br>pm_deg = 67.32<br>cm_pm_deg = 69.29 | pass |
-| ota2 | ss_res_low | pm_p1_dm = 88.66<br>gain_db = 55.89<br>pm_p1_cm = 76.09<br>pm_p2_dm = 64.93<br>pm_p2_cm = 69.49<br>pm_deg = 64.93<br>cm_pm_deg = 69.49 | pass |
-| ota2 | ff_res_high | pm_p1_dm = 83.41<br>gain_db = 56.63<br>pm_p1_cm = 74.13<br>pm_p2_dm = 67.72<br>pm_p2_cm = 68.86<br>pm_deg = 67.72<br>cm_pm_deg = 68.86 | pass |
-
-## Failed runs
-
-- ota1 at ff_hot_low: the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ff_hot_low/spec/ota1/ff_hot_low/command.log
-- ota1 at ss_res_low: the command of bench ota1 exited with 1: ota_loop.py: T is negative at low frequency: positive feedback or a swapped sign; see build/crossings/ota1-ss_res_low/spec/ota1/ss_res_low/command.log
+| ota1 | ff_hot_low | pm_p1_dm = 86.77<br>gain_db = 72.58<br>pm_p1_cm = 111.2<br>pm_p2_dm = 90.79<br>pm_p2_cm = 86.32<br>pm_deg = 86.77<br>cm_pm_deg = 86.32 | pass |
+| ota1 | ss_cold | pm_p1_dm = 88.08<br>gain_db = 75.16<br>pm_p1_cm = 113.1<br>pm_p2_dm = 93.05<br>pm_p2_cm = 87.24<br>pm_deg = 88.08<br>cm_pm_deg = 87.24 | pass |
+| ota1 | ss_res_low | pm_p1_dm = 84.07<br>gain_db = 76.23<br>pm_p1_cm = 109.5<br>pm_p2_dm = 93.44<br>pm_p2_cm = 90.07<br>pm_deg = 84.07<br>cm_pm_deg = 90.07 | pass |
+| ota1 | ff_res_high | pm_p1_dm = 82.93<br>gain_db = 75.03<br>pm_p1_cm = 89.17<br>pm_p2_dm = 87.32<br>pm_p2_cm = 79.54<br>pm_deg = 82.93<br>cm_pm_deg = 79.54 | pass |
+| ota2 | ff_hot_low | pm_p1_dm = 86.71<br>gain_db = 67.41<br>pm_p1_cm = 75.86<br>pm_p2_dm = 67.85<br>pm_p2_cm = 69.12<br>pm_deg = 67.85<br>cm_pm_deg = 69.12 | pass |
+| ota2 | ss_cold | pm_p1_dm = 88.57<br>gain_db = 67.07<br>pm_p1_cm = 75.8<br>pm_p2_dm = 67.33<br>pm_p2_cm = 69.3<br>pm_deg = 67.33<br>cm_pm_deg = 69.3 | pass |
+| ota2 | ss_res_low | pm_p1_dm = 88.66<br>gain_db = 68.65<br>pm_p1_cm = 76.1<br>pm_p2_dm = 64.94<br>pm_p2_cm = 69.49<br>pm_deg = 64.94<br>cm_pm_deg = 69.49 | pass |
+| ota2 | ff_res_high | pm_p1_dm = 83.41<br>gain_db = 67.25<br>pm_p1_cm = 74.13<br>pm_p2_dm = 67.72<br>pm_p2_cm = 68.86<br>pm_deg = 67.72<br>cm_pm_deg = 68.86 | pass |
 
 ## Not run
 

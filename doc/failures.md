@@ -250,6 +250,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
   bypass off -239.76. So the 0.21 fF move that doc/cost.md first recorded was measured against a
   reference that was itself 1 fF off. Cause: both the step near the switching edges (up to 25 ns
   after each clock edge, the rise included) and the Newton tolerance count; neither alone is enough.
+  The bench that now also breaks after each CLK rise (below) reads -239.98 fF, 1.09 fF low (`make cost`).
   Not fixed: the converged settings cost 2.8x a cycle at tt (790 against 283 core-seconds for the
   same record), which would undo the halved cost that the budget requires. `make cost` now holds CI's
   settings against the converged reference, and the item stays in `signoff/pending`.
@@ -264,14 +265,24 @@ Each failure met while designing, with its cause and its fix. Newest last.
   with the phase generator inside the precise runs). `static` at tt then read 0.388 % of FS. The
   model's gain stays about 0.4 % under the transistors' (m250: -238.01 fF against -239.95 fF), part of
   which is the solver's bias above.
-- **At two crossings the first integrator's loop-gain bench stopped on its own sign check.** `make
-  crossings`, ota1 at ff_hot_low and at ss_res_low: T(1 Hz) of the P2 differential loop had a real part
-  below zero (-56 + j528 and -119 + j1439) while T at 9 Hz and above had the right sign and every
-  margin met (P1 differential 86.8 and 84.0 degrees). In the frozen P2 state the summing nodes have no
-  DC path but leakage through the open switches and the bench's 1e15 H holds, so below about 5 Hz the
-  loop turns on that leakage; the clocked circuit never sees it, since a phase lasts 480 ns. Not
-  mended: the bench's check stays, and the two runs stand as listed misses in doc/crossings.md and
-  `signoff/pending`.
+- **A gmin added for one bench broke another at ff_cold.** The held network of the `ota1`, `ota2` and
+  `noise` benches had gained `gmin=1e-11` so that the .noise operating point at ss_cold converged. In
+  the CI run of 49852c0, ota1 at ff_cold (and, in `make crossings`, at ff_hot_low and ss_res_low)
+  stopped on the bench's own sign check: T(1 Hz) of the P2 differential loop read -56 + j528, while T
+  at 9 Hz and above had the right sign and every margin met. In the frozen P2 state the summing nodes'
+  only DC path is leakage, and 100 Gohm on every junction turned the loop below about 5 Hz. Fix: the
+  larger gmin only in the .noise runs; `signoff sim ... ota1 --corner ff_cold,ss_cold` then read
+  81.3 and 88.1 degrees and 75.2 dB or more.
+- **The SR latch flipped in the static record at ss_cold.** CI run of 49852c0: two decisions of the
+  ss_cold records changed 17 ns after CLK rose, while the window WIN was low (`comparator_kept`), in
+  the first cycles after reset. A 9-cycle rerun of the same deck showed the flip in one 2 ns step taken
+  across LAT's fall, and none with breakpoints from 11 to 17 ns after each CLK edge. Fix: the bench's
+  two later breakpoint sources repeat every half period, so they follow the rise as well as the fall;
+  a 40-cycle run cost 0.91x (tt) and 0.91x (ff_cold) the core time of the fall-only bench.
+- **The planted integ2 slip made the model bench exit instead of failing its row.** With Cs2 drawn
+  1.47 um, the model's low-amplitude SNDRs rose 0.60 dB a dB, the dynamic-range reading refused them,
+  and `model_sweep.py` exited 1, so `sndr` had no value and signoff could not count the fault as caught.
+  Fix: a dynamic range that can't be read is printed as not measured, and the SNDRs stand.
 
 ## decimator
 - **A bench error passed as a clean run.** Under Icarus 13 a `case` on a `string` stopped the bench
