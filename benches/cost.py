@@ -175,7 +175,7 @@ def write_record(text, path, machine):
         "## Solver settings",
         "",
         "The whole-modulator benches run at reltol 2e-3 with breakpoints every 1 ns from 2 to 8 ns after each "
-        "CLK fall and from 11 to 17 ns after each CLK edge. The same circuit at tt, read over 2 x 256-bit sinc2 windows, against "
+        "CLK fall, from 11 to 17 ns after each CLK edge and from 1 to 4 ns after each CLK rise. The same circuit at tt, read over 2 x 256-bit sinc2 windows, against "
         "the reference settings (reltol 1e-3, breakpoints every 0.5 ns from 1 to 24.5 ns after each CLK edge), "
         f"with the gate of {GATE_FF} fF on each move:",
         "",

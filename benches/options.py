@@ -26,8 +26,8 @@ def reference_bench(folder):
     """The chip bench with the reference breakpoints in place of its own."""
     with open(os.path.join(modrun.ROOT, "benches", "lib", "chip_bench.spice")) as f:
         text = f.read()
-    if len(BREAK.findall(text)) != 4:
-        raise modrun.RunError("chip_bench.spice: expected four breakpoint sources")
+    if len(BREAK.findall(text)) != 5:
+        raise modrun.RunError("chip_bench.spice: expected five breakpoint sources")
     text = BREAK.sub("", text).rstrip("\n") + "\n" + "\n".join(REFERENCE_BREAKS) + "\n"
     path = os.path.join(folder, "chip_bench_reference.spice")
     with open(path, "w") as f:

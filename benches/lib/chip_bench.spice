@@ -25,14 +25,15 @@ Rt0 t0_s t0 1k
 xdut vdd 0 vref clk rstn t5 t4 t3 t2 t1 t0 e1 e2 e3 e4 pm bs madrona
 * the decimator's input and routing
 Cbs bs 0 50f
-* Time-step control, not circuitry: four unconnected bench sources whose edges put breakpoints every
-* 1 ns from 2 to 8 ns after each CLK fall, where LAT rises and the comparator decides, and from 11 to
-* 17 ns after each CLK edge, where the P1 and P2 switches close at tt and LAT falls. After a breakpoint
-* ngspice keeps its steps under a tenth of the gap to the next one. With longer steps the integration
-* holds a balanced latch at its metastable point, or flips the SR latch when LAT falls after CLK rises
-* (numerical artifacts that the circuit never shows), and the charge the closing switches share is read
-* up to 1 fF off (doc/failures.md, doc/cost.md).
+* Time-step control, not circuitry: five unconnected bench sources whose edges put breakpoints every
+* 1 ns from 2 to 8 ns after each CLK fall, where LAT rises and the comparator decides, from 11 to 17 ns
+* after each CLK edge, where the P1 and P2 switches close at tt and LAT falls, and from 1 to 4 ns after
+* each CLK rise, where P2 opens. After a breakpoint ngspice keeps its steps under a tenth of the gap to
+* the next one. With longer steps the integration holds a balanced latch at its metastable point, or
+* flips the SR latch while its window is shut (numerical artifacts that the circuit never shows), and
+* the charge the closing switches share is read up to 1 fF off (doc/failures.md, doc/cost.md).
 Vbk1 bk1 0 PULSE(0 1 10.502u 1n 1n 1n 1u)
 Vbk2 bk2 0 PULSE(0 1 10.505u 1n 1n 1n 1u)
 Vbk3 bk3 0 PULSE(0 1 10.511u 1n 1n 1n 500n)
 Vbk4 bk4 0 PULSE(0 1 10.514u 1n 1n 1n 500n)
+Vbk5 bk5 0 PULSE(0 1 11.001u 1n 1n 1n 1u)

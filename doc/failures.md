@@ -273,12 +273,17 @@ Each failure met while designing, with its cause and its fix. Newest last.
   only DC path is leakage, and 100 Gohm on every junction turned the loop below about 5 Hz. Fix: the
   larger gmin only in the .noise runs; `signoff sim ... ota1 --corner ff_cold,ss_cold` then read
   81.3 and 88.1 degrees and 75.2 dB or more.
-- **The SR latch flipped in the static record at ss_cold.** CI run of 49852c0: two decisions of the
-  ss_cold records changed 17 ns after CLK rose, while the window WIN was low (`comparator_kept`), in
-  the first cycles after reset. A 9-cycle rerun of the same deck showed the flip in one 2 ns step taken
-  across LAT's fall, and none with breakpoints from 11 to 17 ns after each CLK edge. Fix: the bench's
-  two later breakpoint sources repeat every half period, so they follow the rise as well as the fall;
-  a 40-cycle run cost 0.91x (tt) and 0.91x (ff_cold) the core time of the fall-only bench.
+- **The SR latch flipped in the static records, while its window was shut.** CI run of 49852c0: two
+  decisions of the ss_cold records changed 17 ns after CLK rose, while WIN was low
+  (`comparator_kept`); with breakpoints also from 11 to 17 ns after each rise, the CI run of 0a1fe98
+  had none at ss_cold but nine at ff_cold, each 3.3 ns after CLK rose, across one 1.8 ns step as P2
+  opened. Reruns of those decks to 64 us (54 cycles at tt, ss_cold and ff_cold, -0.25 and +0.25 pF)
+  reproduced the ff_cold flips with that bench and showed none with a fifth source, breakpoints from
+  1 to 4 ns after each rise, which cost 1.00x (ff_cold) to 1.14x (tt) the core time of the same
+  records beside it; breakpoints from 2 to 8 ns after both edges also removed them, at 1.6 to 1.75x.
+  Fix: the fifth source. A first try of this fix changed the bench clock's period along with the
+  breakpoint sources' (a text substitution on every pulse ending in 1u), so its early figures were
+  discarded.
 - **The planted integ2 slip made the model bench exit instead of failing its row.** With Cs2 drawn
   1.47 um, the model's low-amplitude SNDRs rose 0.60 dB a dB, the dynamic-range reading refused them,
   and `model_sweep.py` exited 1, so `sndr` had no value and signoff could not count the fault as caught.
