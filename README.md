@@ -27,69 +27,72 @@ dC = (2 mean(BS) - 1) x 0.5 pF.
 
 ## Results
 
-No complete `.ci/run` of the present commit is recorded here: the figures below come from the runs
-named in the last column, each on the **extracted core** (`ota` and `integ1` from their layouts,
-capacitance only; every other cell from its schematic) unless it says otherwise. Figures marked
-*model* come from the Python model with the corner's block parameters; the noise figure is an
-**estimate** from .noise of each clock phase (ngspice has no periodic noise analysis). Corners: tt
-(1.8 V, 27 C), ss_hot (1.62 V, 125 C, res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V,
--40 C, low).
+The table is printed by `python3 doc/results_table.py build/signoff/madrona/spec/values.csv` from
+run CI: `.ci/run` in a fresh clone of commit fd8d899 with an empty HOME, on 8 cores of this machine
+(2710 s wall time). Every transistor figure comes from the whole modulator with the **extracted core**
+(`ota` and `integ1` from their layouts, capacitance only) and every other cell from its schematic;
+`sndr`, `dynamic_range` and `trim_convergence` come from the **model** (the loop's equations with the
+corner's block parameters), and `noise` is an **estimate** from .noise of each clock phase (ngspice has
+no periodic noise analysis). The decimator rows have no corner and stand under tt. Mismatch rows give
+mean -3 sigma .. mean +3 sigma of 20 seeds at tt. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C,
+res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 
-| row (limit) | tt | ss_hot | ss_cold | ff_cold | run |
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| offset before trim, mean +- 3 sigma of 20 seeds (+-20 fF) | -3.60 .. +1.90 fF | | | | E |
-| residual offset, +0.21 pF, code from the trim procedure (+-15 fF) | 0.00 fF (code 21) | +3.79 fF (17) | +4.74 fF (17) | +0.95 fF (26) | G (1) |
-| first OTA DC gain (>= 66 dB) | 75.8 dB | 73.9 dB | 75.1 dB | 76.0 dB | E |
-| first integrator loop phase margin (>= 60 deg) | 85.0 | 87.5 | 88.0 | 81.3 | E |
-| first OTA CMFB phase margin (>= 60 deg) | 83.6 | 90.7 | 87.2 | 80.5 | E |
-| second integrator loop phase margin (>= 60 deg) | 67.3 | 67.7 | 67.4 | 65.6 | F, A |
-| second OTA CMFB phase margin (>= 60 deg) | 68.9 | 69.1 | 69.4 | 68.7 | F, A |
-| input-referred noise, 2 kHz (<= 100 aF, estimate) | 80.1 aF | 85.1 aF | 62.7 aF | 75.3 aF | G |
-| gain (0.8..1.2) and linearity (<= 0.5 % FS) | 0.951, 0.048 % | 0.842, 0.048 % | | 1.082, 0.048 % | G |
-| model against transistors, static means (<= 0.5 % FS) | 0.385 % | 0.144 % | | 0.144 % | G |
-| peak SNDR, 500 Hz (>= 64 dB, model) | 72.4 dB | 71.9 dB | | 71.9 dB | G |
-| dynamic range (>= 74 dB, stretch, model) | 73.3 dB | 72.8 dB | | 73.9 dB | G |
-| trim search, +0.21 / -0.17 pF (<= 1 step, model) | 0 / 0 steps | 0 / 0 | 0 / 0 | 0 / 0 | G |
-| sine tracking, 500 Hz, 0.25 pF (<= 0.5 % FS) | 0.098 % | | | | F (2) |
-| supply current (<= 700 uA) | 360.9 uA | | | | F (2) |
-| vcm buffer phase margin (>= 60 deg) | 90.0 | 90.1 | 90.0 | 90.0 | A |
-| bias start-up, 10 us ramp (<= 20 us) | 0 us | 0 us | 0.93 us | 0 us | A |
-| own: start-up after a 2 ms ramp (<= 20 us) | 0 us | 0 us | 0 us | 0 us | A |
-| own: phases gap / lead / comparator window (>= 5 / 1 / 5 ns) | 10.6 / 3.2 / 10.9 | 16.2 / 5.2 / 16.6 | 14.7 / 5.0 / 14.6 | 7.3 / 2.3 / 7.2 | A |
-| own: peak v1 / v2 a side at +0.4 pF (<= 0.15 V) | 0.036 / 0.080 V | | | | G |
-| own: trim array DNL, 3 sigma of 20 seeds (+-2.5 fF) | -0.38 .. +0.33 fF | | | | C (schematic) |
-| decimator: words unlike the reference model, unknown outputs after reset | 0 of 280, 0 in 6000 edges | | | | A |
-| decimator: route violations, setup / hold slack (slow and fast) | 0, 690.9 / 0.18 ns | | | | A |
+| `supply_current` | <= 700 uA | 359.5 |  |  |  |
+| `sine_tracking` | <= 0.5 % of FS | 0.0934 |  |  |  |
+| `residual_offset` | -15 .. 15 fF | 0 | 4.735 | 2.841 | -0.947 |
+| `offset_untrimmed` | -20 .. 20 fF | -2.123 .. 0.4182 |  |  |  |
+| `linearity` | <= 0.5 % of FS | 0.0061 | 0.0606 | 0.0969 | 0.0242 |
+| `ota1_gain` | >= 66 dB | 75.75 | 73.92 | 75.14 | 75.96 |
+| `ota1_phase_margin` | >= 60 deg | 85.02 | 87.47 | 88.2 | 81.33 |
+| `noise` | <= 100 aF rms | 80.11 | 85.09 | 62.73 | 75.26 |
+| `sndr` | >= 64 dB | 72.31 | 71.81 | 74.46 | 71.85 |
+| `dynamic_range` | >= 74 dB | 73.32 | 72.81 | 75.44 | 73.87 |
+| `model_agreement` | <= 0.5 % of FS | 0.4239 | 0.0606 | 0.5451 | 0.4482 |
+| `trim_convergence` | <= 1 steps | 0 | 0 | 0 | 0 |
+| `gain` | 0.8 .. 1.2 | 0.956 | 0.844 | 0.8445 | 1.088 |
+| `ota1_cm_phase_margin` | >= 60 deg | 83.56 | 90.74 | 87.19 | 80.52 |
+| `ota2_phase_margin` | >= 60 deg | 67.3 | 67.7 | 67.32 | 65.64 |
+| `ota2_cm_phase_margin` | >= 60 deg | 68.91 | 69.06 | 69.3 | 68.73 |
+| `vcm_phase_margin` | >= 60 deg | 90.04 | 90.08 | 89.99 | 90.04 |
+| `bias_startup` | <= 20 us | 0 | 0 | 0.925 | 0 |
+| `decimator_bench` | <= 0 | 0 |  |  |  |
+| `decimator_reset` | <= 0 | 0 |  |  |  |
+| `decimator_routed` | <= 0 | 0 |  |  |  |
+| `decimator_setup` | >= 0 ns | 690.9 |  |  |  |
+| `decimator_hold` | >= 0 ns | 0.1822 |  |  |  |
+| `phases_gap` | >= 5 ns | 10.06 | 14.2 | 13.56 | 5.37 |
+| `phases_lead` | >= 1 ns | 2.26 | 3.23 | 4.01 | 1.42 |
+| `phases_window` | >= 5 ns | 8.56 | 12.77 | 12.09 | 5.76 |
+| `startup_slow_ramp` | <= 20 us | 0 | 0 | 0 | 0 |
+| `startup_live_match` | <= 5 % | 0.0007234 | 0.0003273 | 0.00678 | 0.0001823 |
+| `swing_v1` | <= 0.15 V a side | 0.0358 |  |  | 0.033 |
+| `swing_v2` | <= 0.15 V a side | 0.0768 |  |  | 0.0849 |
+| `comparator_decided` | <= 0 cycles | 0 | 0 | 0 | 0 |
+| `comparator_kept` | <= 0 changes | 0 | 0 | 0 | 1 |
+| `overload_recovery` | <= 200 cycles |  |  |  | 72.93 |
+| `trim_dnl` | -2.5 .. 2.5 fF | -0.3671 .. 0.4285 |  |  |  |
 
-Runs:
-- A: `.ci/run` in a fresh clone of commit 5c0b850, stopped after 95 minutes (no verdict).
-- C: `signoff sim signoff/madrona.toml trim_step --corner tt --samples 20`, schematic trim cell.
-- E: `.ci/run` in a fresh clone of commit 5c0d3bb, stopped after 50 minutes (no verdict); its
-  offset bench and trim procedure are the present ones, and its trim bench held the code on a
-  2 x 64 window (now 2 x 32). The ff_cold hold had not finished.
-- G: `.ci/run` in a fresh clone of commit ea3c5d5, read from its logs while it ran; it had not
-  finished when these figures were taken (ss_cold static and model, sine, ff_cold swing and overload
-  still running). Its benches are the present ones except that the overload record then ran as its
-  own bench.
-- F: `signoff sim` of single benches on the working tree of commit 2ab801e: `static` at tt and
-  ff_cold (2 x 64 window after 20 settling bits, now 8), `model` at tt and ff_cold, `trim_search`,
-  `ota2` and `noise` at tt, and `sine` at tt.
-
-(1) The code comes from the trim procedure run on the model of each corner's die at 27 C and 1.8 V
-(`trim/procedure.py`), held on transistors at the corner.
-(2) The sine in three segments side by side, each from reset with the sensor's phase shifted; the
-segments' supply current averaged over their fitted spans.
-
-- The model's integ1 runs weigh Cint1 against the sensor's own dC: 10.53 pF at tt, against 9.99 pF
-  from its MIM units, because the drawn wiring adds to it. Cfb1 follows at 0.526 pF (Cfb1a + Cfb1b),
-  which is why the extracted gain is 0.951 and why the model agrees with it.
-- A planted slip in integ2 (`tests/faults/integ2_cs2_unit_slip.patch`, the Cs2 units drawn 1.47 um
-  instead of 31.47 um) drops the model's SNDR to 45.0 dB at tt (`signoff sim` of a patched copy).
-- The offset bench prints each seed's OTA1 input offset beside the modulator's: in run E OTA1's
-  offset spans -1.40 .. +2.27 mV over the 20 seeds while the modulator reads -1.89 .. +0.95 fF, so
-  the autozero's cancellation is visible seed by seed.
-- CI's simulation is well over its budget of 200 core-minutes (`signoff/pending`): on a loaded machine
-  a cycle of the whole modulator costs 4 to 7 core-seconds at tt and about 10 at ff_cold.
+Notes on the figures of run CI:
+- Simulation budget, as `benches/coretime.py` printed it in run CI: 7044 whole-modulator cycles
+  in 64 runs (at most 9,000), 384 ngspice runs, 254.5 core-minutes; longest chain: sine at tt, 1195 cycles, started 1 s after the first run;
+  runs at once: at most 8 on 8 cores; ff_cold against tt a cycle: 0.74. `make cost` (doc/cost.md) records the cost
+  a cycle against the circuit of ba3f904 side by side: 2.22x less at tt and 6.28x less at ff_cold.
+- Run CI ended SIGNOFF FAIL for `madrona` on two rows, which now stand in `signoff/pending`:
+  `model_agreement` missed at ss_cold (0.5451 % of FS against 0.5 %; met at the other corners) and
+  `comparator_kept` (one change of Y at ff_cold while the decision window was shut, taken for a
+  numerical artifact of the bench). CI's solver settings read -0.25 pF about 1.1 fF under a converged
+  reference (doc/failures.md). `make cost` ran beside run CI on the same machine, so its wall time and
+  core-minutes are inflated; the budget counts cycles.
+- `dynamic_range` is a stretch row and stays unmet at three corners (`signoff/pending`).
+- The offset bench prints each seed's OTA1 input offset beside the modulator's: OTA1's offset spans
+  -1.37 .. +2.06 mV over the 20 seeds while the modulator reads -1.89 .. 0 fF (77-cycle records, steps of
+  0.95 fF), so the autozero's cancellation shows seed by seed.
+- The three planted faults are caught (`signoff run`, faults check); the integ2 slip drops the model's
+  SNDR to 43.97 dB at tt (`signoff sim` of a patched copy).
+- Crossings (`make crossings`, doc/crossings.md): every block's shortest bench meets its rows at the four
+  crossings.
 
 ## Drawn cells
 

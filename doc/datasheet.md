@@ -93,92 +93,81 @@ the imbalance read, so a positive code cancels a positive offset. The step follo
 
 ## Results
 
-Every row of the specification and the project's own rows, with each figure from the run named in the
-last column. A cell marked n/a is a corner at which the row is not judged. An empty cell has no figure
-yet.
+Every row of the specification and the project's own rows, from run CI: `.ci/run` in a fresh clone of
+commit fd8d899, table printed by `python3 doc/results_table.py` from its `spec/values.csv`. Every
+transistor figure is of the whole modulator with the core (`ota` and `integ1`) simulated from its layout
+extraction (capacitance only) and every other cell from its schematic. `sndr`, `dynamic_range` and
+`trim_convergence` come from the model with the corner's block parameters. An empty cell is a corner at
+which the row is not judged. The decimator rows have no corner and stand under tt.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | from | run |
-|---|---|---|---|---|---|---|---|
-| `residual_offset`, +0.21 pF and the code held (1) | +-15 fF | 0.00 fF | +3.79 fF | +4.74 fF | +0.95 fF | extracted | G |
-| `offset_untrimmed`, mean +- 3 sigma of 20 seeds | +-20 fF | -3.60 .. +1.90 fF | n/a | n/a | n/a | extracted | E |
-| `linearity` | <= 0.5 % FS | 0.048 % | 0.048 % | | 0.048 % | extracted | G |
-| `gain` | 0.8 .. 1.2 | 0.951 | 0.842 | | 1.082 | extracted | G |
-| `model_agreement` | <= 0.5 % FS | 0.385 % | 0.144 % | | 0.144 % | model and extracted | G |
-| `ota1_gain` | >= 66 dB | 75.8 dB | 73.9 dB | 75.1 dB | 76.0 dB | extracted | E |
-| `ota1_phase_margin` | >= 60 deg | 85.0 | 87.5 | 88.0 | 81.3 | extracted | E |
-| `ota1_cm_phase_margin` | >= 60 deg | 83.6 | 90.7 | 87.2 | 80.5 | extracted | E |
-| `ota2_phase_margin` | >= 60 deg | 67.3 | 67.7 | 67.4 | 65.6 | extracted | A |
-| `ota2_cm_phase_margin` | >= 60 deg | 68.9 | 69.1 | 69.4 | 68.7 | extracted | A |
-| `vcm_phase_margin` | >= 60 deg | 90.0 | 90.1 | 90.0 | 90.0 | extracted | A |
-| `noise`, 2 kHz, estimate (2) | <= 100 aF rms | 80.1 aF | 85.1 aF | 62.7 aF | 75.3 aF | extracted | A |
-| `supply_current` | <= 700 uA | 360.9 uA | n/a | n/a | n/a | extracted | F |
-| `sine_tracking`, 500 Hz, 0.25 pF | <= 0.5 % FS | 0.098 % | n/a | n/a | n/a | extracted | F |
-| `sndr`, 500 Hz | >= 64 dB | 72.4 dB | 71.9 dB | | 71.9 dB | model | G |
-| `dynamic_range` (stretch) | >= 74 dB | 73.3 dB | 72.8 dB | | 73.9 dB | model | G |
-| `trim_convergence`, +0.21 and -0.17 pF | <= 1 step | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | model | G |
-| `bias_startup`, 10 us ramp | <= 20 us | 0 us | 0 us | 0.93 us | 0 us | extracted | A |
-| `startup_slow_ramp`, 2 ms ramp | <= 20 us | 0 us | 0 us | 0 us | 0 us | extracted | A |
-| `startup_live_match` | <= 5 % | | | | | extracted | |
-| `phases_gap` | >= 5 ns | 10.6 ns | 16.2 ns | 14.7 ns | 7.3 ns | extracted | A |
-| `phases_lead` | >= 1 ns | 3.2 ns | 5.2 ns | 5.0 ns | 2.3 ns | extracted | A |
-| `phases_window` | >= 5 ns | 10.9 ns | 16.6 ns | 14.6 ns | 7.2 ns | extracted | A |
-| `swing_v1`, +0.4 pF | <= 0.15 V a side | 0.036 V | n/a | n/a | | extracted | A |
-| `swing_v2`, +0.4 pF | <= 0.15 V a side | 0.080 V | n/a | n/a | | extracted | A |
-| `overload_recovery` | <= 200 cycles | n/a | n/a | n/a | | extracted | |
-| `trim_dnl`, mean +- 3 sigma of 20 seeds | +-2.5 fF | -0.38 .. +0.33 fF | n/a | n/a | n/a | schematic | C |
-| `decimator_bench`, words unlike the reference model | 0 | 0 of 280 | n/a | n/a | n/a | RTL | A |
-| `decimator_reset`, unknown outputs after reset | 0 | 0 in 6000 edges | n/a | n/a | n/a | RTL | A |
-| `decimator_routed`, route and antenna violations | 0 | 0 | n/a | n/a | n/a | routed | A |
-| `decimator_setup`, slow and fast, 5 % derate | >= 0 ns | 690.9 ns | n/a | n/a | n/a | routed | A |
-| `decimator_hold`, slow and fast, 5 % derate | >= 0 ns | 0.18 ns | n/a | n/a | n/a | routed | A |
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `supply_current` | <= 700 uA | 359.5 |  |  |  |
+| `sine_tracking` | <= 0.5 % of FS | 0.0934 |  |  |  |
+| `residual_offset` | -15 .. 15 fF | 0 | 4.735 | 2.841 | -0.947 |
+| `offset_untrimmed` | -20 .. 20 fF | -2.123 .. 0.4182 |  |  |  |
+| `linearity` | <= 0.5 % of FS | 0.0061 | 0.0606 | 0.0969 | 0.0242 |
+| `ota1_gain` | >= 66 dB | 75.75 | 73.92 | 75.14 | 75.96 |
+| `ota1_phase_margin` | >= 60 deg | 85.02 | 87.47 | 88.2 | 81.33 |
+| `noise` | <= 100 aF rms | 80.11 | 85.09 | 62.73 | 75.26 |
+| `sndr` | >= 64 dB | 72.31 | 71.81 | 74.46 | 71.85 |
+| `dynamic_range` | >= 74 dB | 73.32 | 72.81 | 75.44 | 73.87 |
+| `model_agreement` | <= 0.5 % of FS | 0.4239 | 0.0606 | 0.5451 | 0.4482 |
+| `trim_convergence` | <= 1 steps | 0 | 0 | 0 | 0 |
+| `gain` | 0.8 .. 1.2 | 0.956 | 0.844 | 0.8445 | 1.088 |
+| `ota1_cm_phase_margin` | >= 60 deg | 83.56 | 90.74 | 87.19 | 80.52 |
+| `ota2_phase_margin` | >= 60 deg | 67.3 | 67.7 | 67.32 | 65.64 |
+| `ota2_cm_phase_margin` | >= 60 deg | 68.91 | 69.06 | 69.3 | 68.73 |
+| `vcm_phase_margin` | >= 60 deg | 90.04 | 90.08 | 89.99 | 90.04 |
+| `bias_startup` | <= 20 us | 0 | 0 | 0.925 | 0 |
+| `decimator_bench` | <= 0 | 0 |  |  |  |
+| `decimator_reset` | <= 0 | 0 |  |  |  |
+| `decimator_routed` | <= 0 | 0 |  |  |  |
+| `decimator_setup` | >= 0 ns | 690.9 |  |  |  |
+| `decimator_hold` | >= 0 ns | 0.1822 |  |  |  |
+| `phases_gap` | >= 5 ns | 10.06 | 14.2 | 13.56 | 5.37 |
+| `phases_lead` | >= 1 ns | 2.26 | 3.23 | 4.01 | 1.42 |
+| `phases_window` | >= 5 ns | 8.56 | 12.77 | 12.09 | 5.76 |
+| `startup_slow_ramp` | <= 20 us | 0 | 0 | 0 | 0 |
+| `startup_live_match` | <= 5 % | 0.0007234 | 0.0003273 | 0.00678 | 0.0001823 |
+| `swing_v1` | <= 0.15 V a side | 0.0358 |  |  | 0.033 |
+| `swing_v2` | <= 0.15 V a side | 0.0768 |  |  | 0.0849 |
+| `comparator_decided` | <= 0 cycles | 0 | 0 | 0 | 0 |
+| `comparator_kept` | <= 0 changes | 0 | 0 | 0 | 1 |
+| `overload_recovery` | <= 200 cycles |  |  |  | 72.93 |
+| `trim_dnl` | -2.5 .. 2.5 fF | -0.3671 .. 0.4285 |  |  |  |
 
-The runs are these:
+(1) `residual_offset`: the code comes from the trim procedure below, run on the model of each corner's
+die at 27 C and 1.8 V, and is held on transistors at the corner with +0.21 pF applied.
 
-- A: `.ci/run` in a fresh clone of commit 5c0b850, stopped after 95 minutes with no verdict. The
-  decimator rows have no corner and stand in the tt column.
-- C: `signoff sim signoff/madrona.toml trim_step --corner tt --samples 20` on the schematic trim cell.
-- E: `.ci/run` in a fresh clone of commit 5c0d3bb, stopped after 50 minutes with no verdict. Its offset
-  bench and trim procedure are the present ones. Its trim bench held the code on a 2 x 64 window (now
-  2 x 32), and its ff_cold hold had not finished.
-- G: `.ci/run` in a fresh clone of commit ea3c5d5, read from its logs while it ran and before it
-  finished. Its benches are the present ones except that the overload record then ran as its own
-  bench.
-- F: `signoff sim` of single benches on the working tree of commit 2ab801e: `static` at tt and ff_cold
-  (2 x 64 window after 20 settling bits, now 8), `model` at tt and ff_cold, `trim_search` at tt, and
-  `sine` at tt in three segments.
+(2) `noise`: ngspice has no periodic noise analysis, so the figure is an estimate from .noise of each
+clock phase, with OTA1's noise weighted by the autozero's transfer. Its contributions are plotted below.
 
-In every run the core (`ota` and `integ1`) is simulated from its layout extraction (capacitance only)
-and every other cell from its schematic.
+(3) `offset_untrimmed` and `trim_dnl`: mean -3 sigma .. mean +3 sigma over 20 fixed-seed mismatch
+samples at tt.
 
-(1) The code comes from the trim procedure below, run on the model of each corner's die at 27 C and
-1.8 V, and is held on transistors at the corner.
-
-(2) ngspice has no periodic noise analysis, so the figure is an estimate from .noise of each clock
-phase, with OTA1's noise weighted by the autozero's transfer. Its contributions are plotted below.
-
-The drawn cells are also judged alone on their extraction (run D: `signoff run signoff/ota.toml` and
-`signoff run signoff/integ1.toml`, whose configurations have no ss_cold corner):
+The drawn cells are also judged alone on their extraction, in the same run CI (`signoff run
+signoff/ota.toml` and `signoff run signoff/integ1.toml`, whose configurations have no ss_cold corner):
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `ota_gain`, the OTA's own DC gain | >= 66 dB | 75.77 dB | 73.97 dB | 75.95 dB |
-| `integ1_ratio`, Cfb1 / Cint1 a side | 0.0245 .. 0.0255 | 0.02496 .. 0.02497 | 0.02524 .. 0.02526 | 0.02468 .. 0.02469 |
+| `ota_gain` | >= 66 dB | 75.771 dB | 73.967 dB | 75.952 dB |
+| `integ1_ratio` | 0.0245 .. 0.0255 | 0.024956 .. 0.024967 | 0.025243 .. 0.025258 | 0.024681 .. 0.024686 |
 
 ![static transfer](img/static.png)
 
-Static transfer on transistors (extracted core) and on the model at tt and ff_cold, from the `static`
-runs of run F (2 x 64 window after 20 settling bits), drawn by `python3 doc/plots.py RUN_DIR doc/img`
-(`make plots` from the last sign-off run). The right panel shows reading minus applied: the slope is
-the gain (0.951 at tt, 1.080 at ff_cold, from the feedback pair's MIM corner and wiring).
+Static transfer on transistors (extracted core) and on the model, from the `static` runs of run CI
+(2 x 128-bit windows after 8 settling bits), drawn by `python3 doc/plots.py RUN_DIR doc/img` (`make
+plots` from the last sign-off run). The right panel shows reading minus applied: the slope is the gain,
+from the feedback pair's MIM corner and wiring.
 
 ![spectrum](img/spectrum.png)
 
-The model's output spectrum at the amplitude of peak SNDR at tt (-1 dBFS of 0.5 pF), from the `model`
-run of run F.
+The model's output spectrum at the amplitude of peak SNDR at tt, from the `model` run of run CI.
 
-The noise contributions by corner (`noise.png`, from the `noise` bench) are drawn by the same script
-from a complete sign-off run, which run F is not. The figures are in the table above, and each
-contribution is printed by the bench.
+![noise](img/noise.png)
+
+The noise estimate's contributions by corner, from the `noise` runs of run CI.
 
 ## Offset trim
 

@@ -279,9 +279,10 @@ Each failure met while designing, with its cause and its fix. Newest last.
   had none at ss_cold but nine at ff_cold, each 3.3 ns after CLK rose, across one 1.8 ns step as P2
   opened. Reruns of those decks to 64 us (54 cycles at tt, ss_cold and ff_cold, -0.25 and +0.25 pF)
   reproduced the ff_cold flips with that bench and showed none with a fifth source, breakpoints from
-  1 to 4 ns after each rise, which cost 1.00x (ff_cold) to 1.14x (tt) the core time of the same
+  1 to 4 ns after each rise, which cost 0.97x (ff_cold) to 1.14x (tt) the core time of the same
   records beside it; breakpoints from 2 to 8 ns after both edges also removed them, at 1.6 to 1.75x.
-  Fix: the fifth source. A first try of this fix changed the bench clock's period along with the
+  Fix: the fifth source; yet the CI run of fd8d899 still showed one change at ff_cold over the whole
+  records (`signoff/pending`). A first try of this fix changed the bench clock's period along with the
   breakpoint sources' (a text substitution on every pulse ending in 1u), so its early figures were
   discarded.
 - **The planted integ2 slip made the model bench exit instead of failing its row.** With Cs2 drawn
