@@ -158,18 +158,16 @@ def integ1_text(clock_lines):
 def clocks_deck(vdd, vref, temp):
     """integ1 clocked by the chip's phase generator at default tolerances, its clocks written out."""
     text = integ1_text([f".include {ROOT}/benches/lib/integ1_clocked.spice"])
-    if text.count(ALONE_OPTIONS) != 1:
-        raise BlockError("integ1_alone.sp: its solver options have changed")
-    text = text.replace(ALONE_OPTIONS, ".options method=gear")
+    nodes = " ".join(f"v({n})" for n in CLOCK_NODES)
     saves = "save v(outp) v(outn) v(vref) v(vcm) v(vss)"
-    if text.count(saves) != 1:
-        raise BlockError("integ1_alone.sp: its saved vectors have changed")
-    text = text.replace(saves, saves + " " + " ".join(f"v({n})" for n in CLOCK_NODES))
-    # written before the deck's measures, whose vectors p1 and p2 would stand for the nodes
     tran = "tran 0.5n 11u"
-    if text.count(tran) != 1:
-        raise BlockError("integ1_alone.sp: its transient has changed")
-    text = text.replace(tran, tran + "\nwrdata model_clocks.dat " + " ".join(f"v({n})" for n in CLOCK_NODES))
+    # the wrdata goes before the deck's measures, whose vectors p1 and p2 would stand for the nodes
+    for old, new, what in ((ALONE_OPTIONS, ".options method=gear", "solver options have"),
+                           (saves, f"{saves} {nodes}", "saved vectors have"),
+                           (tran, f"{tran}\nwrdata model_clocks.dat {nodes}", "transient has")):
+        if text.count(old) != 1:
+            raise BlockError(f"integ1_alone.sp: its {what} changed")
+        text = text.replace(old, new)
     extra = ["rusage time", ".endc", ".end", ""]
     return head("integ1 clocked by the phase generator: its clocks recorded", vdd, vref, temp) + text + "\n".join(extra)
 
