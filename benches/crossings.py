@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Each block's shortest bench at the crossing corners, judged and written to doc/crossings.md."""
 import argparse
+import glob
 import json
 import math
 import os
@@ -17,7 +18,8 @@ ROW_FILES = ["signoff/madrona.limits.toml", "signoff/madrona.toml"]
 BLOCK_ROW_FILES = ["signoff/ota.toml", "signoff/integ1.toml"]
 
 CORNERS = ["ff_hot_low", "ss_cold", "ss_res_low", "ff_res_high"]
-BENCHES = ["startup", "vcm", "phases", "comparator", "trim_step", "switches", "ota", "integ1_alone", "ota1", "ota2"]
+BENCHES = ["startup", "vcm", "phases", "sttimer", "comparator", "trim_step", "switches", "ota", "integ1_alone", "ota1",
+           "ota2"]
 # the whole modulator's runs start first, so that the short decks fill in beside them
 RUN_FIRST = ["ota1", "ota2", "phases", "startup"]
 # signoff sims at once, each a single ngspice run; other work shares the machine
@@ -31,8 +33,11 @@ ABOUT = {
     "ota2": "second integrator's loop gain and phase margin, as ota1; integ2's only bench",
     "startup": "bias start-up after a 10 us and a 2 ms supply ramp, against the live operating point",
     "vcm": "common-mode buffer loop gain and settling on the chip's load",
-    "phases": "non-overlap gaps, early-phase lead and the comparator's decision window (window_ns, LAT rising "
-              "to WIN falling), the phase generator loaded by the whole modulator (18.5 us)",
+    "phases": "non-overlap gaps, early-phase lead, the comparator's decision window (window_ns, LAT rising "
+              "to WIN falling) and the self-test's force and precharge windows, the phase generator loaded by "
+              "the whole modulator (19.6 us)",
+    "sttimer": "the self-test's force-window timer alone on ideal phases: windows, held voltage, comparator "
+               "delay, edges of OPEN a cycle and supply current with EN low and high",
     "comparator": "offset by binary search (offset_mv, INP - INN at the trip point) and the time from LAT "
                   "rising to both Y and YB past half supply for 1 mV beyond the trip point (decide_ns)",
     "trim_step": "the trim array alone between ideal integrators: each bit's charge in both signs, full scale, "
@@ -72,16 +77,25 @@ class RunError(ValueError):
     """A run whose output holds no figure that can be judged."""
 
 
-def parse_figures(output, bench, corner):
+MORE = re.compile(r" and (\d+) more$")
+LOG_FIGURE = re.compile(rf"(?m)^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+
+
+def parse_figures(output, bench, corner, log=None):
     """Figures from the line `BENCH CORNER: name=value, ...` of `signoff sim`, as (least, greatest).
 
-    A name printed more than once appears as least..greatest; anything else fails.
+    A name printed more than once appears as least..greatest; anything else fails. signoff shortens
+    a long line to its first figures and "and N more"; the others are then read from the run's
+    log, whose count must match.
     """
     head = f"{bench} {corner}: "
     lines = [line for line in output.splitlines() if line.startswith(head)]
     if not lines:
         raise RunError(f"no line for {bench} at {corner}")
     body = lines[0][len(head):].strip()
+    more = MORE.search(body)
+    if more:
+        body = body[:more.start()]
     figures = {}
     for part in body.split(", "):
         m = FIGURE.match(part.strip())
@@ -92,6 +106,16 @@ def parse_figures(output, bench, corner):
         if not (math.isfinite(lo) and math.isfinite(hi)) or hi < lo or m.group(1) in figures:
             raise RunError(body)
         figures[m.group(1)] = (lo, hi)
+    if more:
+        if log is None:
+            raise RunError(f"{bench} at {corner}: {more.group(1)} figures left off the line and no log to read")
+        rest = {}
+        for name, value in LOG_FIGURE.findall(log):
+            if name not in figures and name not in rest:
+                rest[name] = (float(value), float(value))
+        if len(rest) != int(more.group(1)):
+            raise RunError(f"{bench} at {corner}: {len(rest)} more figures in the log, the line says {more.group(1)}")
+        figures.update(rest)
     return figures
 
 
@@ -263,7 +287,9 @@ def run_one(bench, corner, out):
     r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     text = r.stdout + r.stderr
     try:
-        figures = parse_figures(r.stdout, bench, corner)
+        logs = sorted(glob.glob(os.path.join(folder, "spec", bench, corner, "*.log")))
+        log = "\n".join(open(p, errors="replace").read() for p in logs) if logs else None
+        figures = parse_figures(r.stdout, bench, corner, log)
         if r.returncode != 0:
             raise RunError(f"signoff sim exited with {r.returncode}")
     except RunError as e:

@@ -1,4 +1,5 @@
-"""Bench `model`: block simulations at the corner, then SNDR and DR of the model from 2^16 cycles a point."""
+"""Bench `model`: block simulations at the corner, then SNDR and DR of the model from 2^16 cycles a point,
+and its self-test response."""
 import os
 import sys
 
@@ -7,7 +8,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modrun  # noqa: E402
 from meas import MeasError, core, spectrum  # noqa: E402
-from model import blocks, loop  # noqa: E402
+from model import blocks, loop, mechanics  # noqa: E402
+import selftest  # noqa: E402
 
 NBITS = 2 ** 16
 FS_HZ, BW_HZ = 1e6, 2e3
@@ -57,6 +59,17 @@ def main():
         # the SNDRs stand; only the dynamic range, read off their small-signal part, is left unmeasured
         print(f"# dr_db not measured: {e}")
         print(f"model_sweep.py: dr_db not measured: {e}", file=sys.stderr)
+
+    # the self-test on the bench sensor with mechanics, from this corner's force windows, read as
+    # the selftest bench reads the transistors
+    windows = mechanics.windows(folder, vdd, vref)
+    plus, minus, response = mechanics.response(windows, vref / 2, read=lambda dc: loop.static_mean_pf(
+        p, dc, 0, window_n=selftest.WINDOW_N, settle=selftest.SETTLE))
+    for name in mechanics.WINDOW_NAMES:
+        print(f"{name} = {windows[name]:.2f}")
+    print(f"st_plus_ff = {plus:.3f}")
+    print(f"st_minus_ff = {minus:.3f}")
+    print(f"st_response_ff = {response:.3f}")
 
     # the peak point's spectrum, for the datasheet
     peak = AMPS_DBFS[int(np.argmax(sndrs))]

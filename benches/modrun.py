@@ -41,16 +41,20 @@ def code_bits(code):
     return bits
 
 
-def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",), step=None, latch=False):
+def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",), step=None, latch=False, sensor=None,
+         drive=(), max_step=None):
     """Text of one whole-modulator run at a static imbalance dc_pf and trim code.
 
     step = (time, dc2_pf): the run stops at that time, the sensor's capacitors are altered to the
     imbalance dc2_pf and the run resumes. latch: the comparator's latch and window go to TAG_latch.dat.
+    sensor: the sensor's instance line in place of the static one (dc_pf then only names the run);
+    drive: more bench lines (the self-test pins' sources). max_step: the transient's largest step (s).
     """
     hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     params = {"vdd": vdd, "vref": vref, **code_bits(code)}
     lines = [
-        f"* madrona whole modulator: {tag}, dC = {dc_pf} pF, trim code {code}",
+        f"* madrona whole modulator: {tag}, " + (f"dC = {dc_pf} pF" if sensor is None else "its own sensor")
+        + f", trim code {code}",
         f".include {hdr}",
         f".include {net}",
         f".include {ROOT}/spice/madrona.spice",
@@ -61,7 +65,8 @@ def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",), step=N
         lines.append(f".temp {temp}")
     lines += [
         f".include {ROOT}/benches/lib/chip_bench.spice",
-        f"xs e1 e2 e3 e4 pm 0 sensor dc={dc_pf}p",
+        sensor or f"xs e1 e2 e3 e4 pm 0 sensor dc={dc_pf}p",
+        *drive,
         OPTIONS,
         ".control",
         "set num_threads=1",
@@ -70,7 +75,7 @@ def deck(tag, dc_pf, code, nbits, vdd, vref, temp=None, saves=("v(bs)",), step=N
     ]
     if step:
         lines.append(f"stop when time = {step[0]:.6g}")
-    lines.append(f"tran 50n {modulator.tstop(nbits):.4g}")
+    lines.append(f"tran 50n {modulator.tstop(nbits):.4g}" + (f" 0 {max_step:.3g}" if max_step else ""))
     if step:
         quarter = step[1] / 4
         lines += [f"alter c.xs.c{k} = {2 + sign * quarter:.6g}p" for k, sign in ((1, 1), (2, -1), (3, -1), (4, 1))]

@@ -119,7 +119,7 @@ def network(netlist_text, state, op, vdd, vref, brk, inject, cm=False, gmin=None
         "xbias vdd 0 iota1 iota2 ivcm bias",
         "xvcm vdd 0 vref ivcm pm vcm",
         "xs e1 e2 e3 e4 pm 0 sensor dc=0",
-        "xint1 vdd 0 vref pm e1 e2 e3 e4 sa sb ga gb n1p n1n P1 P1B P2 P2B P1E P1EB S2P S2PB S2N S2NB RST RSTB integ1_h",
+        "xint1 vdd 0 vref pm e1 e2 e3 e4 sa sb ga gb n1p n1n P1 P1B P2 P2B P1E P1EB S2P S2PB S2N S2NB RST RSTB P1 P1B P1 P1B integ1_h",
         "xota1 vdd 0 ga gb o1p o1n iota1 pm P1 P1B P2 P2B ota_h1",
         "xtrim vdd 0 vref pm sa sb P1 P1B P2 P2B trim0 trim1 trim2 trim3 trim4 trim5 trim",
         "xint2 vdd 0 vref pm n1p n1n xa xb n2p n2n P1 P1B P2 P2B P2E P2EB S1P S1PB S1N S1NB RST RSTB integ2",

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {integ1: autozeroed first integrator (switches and capacitors; OTA1 outside). P1: electrodes precharged, SA/SB at VCM, OTA1 autozeroed onto Ch. P2: electrodes, Cfb1 and trim dump into SA/SB, Cint1 closed} -600 -520 0 0 0.35 0.35 {}
+T {integ1: autozeroed first integrator (switches and capacitors; OTA1 outside). P1: electrodes precharged, SA/SB at VCM, OTA1 autozeroed onto Ch. P2: electrodes, Cfb1 and trim dump into SA/SB, Cint1 closed. The electrodes precharge in pairs, (E1, E4) on P14 and (E2, E3) on P23, which follow P1 unless the self-test holds one pair off} -600 -520 0 0 0.35 0.35 {}
 C {iopin.sym} -600 -440 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -420 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -600 -400 0 0 {name=p3 lab=VREF}
@@ -31,27 +31,31 @@ C {ipin.sym} -600 0 0 0 {name=p23 lab=S2N}
 C {ipin.sym} -600 20 0 0 {name=p24 lab=S2NB}
 C {ipin.sym} -600 40 0 0 {name=p25 lab=RST}
 C {ipin.sym} -600 60 0 0 {name=p26 lab=RSTB}
+C {ipin.sym} -600 80 0 0 {name=p27 lab=P14}
+C {ipin.sym} -600 100 0 0 {name=p28 lab=P14B}
+C {ipin.sym} -600 120 0 0 {name=p29 lab=P23}
+C {ipin.sym} -600 140 0 0 {name=p30 lab=P23B}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPVE1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=E1}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=P1B}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=P14B}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=VREF}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {E1 to VREF in P1: 3.5 pF settles in << 480 ns at ss_cold (Ron ~1 kohm)} -60 -352 0 0 0.18 0.18 {}
+T {E1 to VREF in P14: three 4/0.15 devices, since at ss_cold one left the late pair 0.9 mV short after a 138 ns self-test precharge (tau ~26 ns); 3.5 pF then settles to 0.15 mV in 100 ns} -60 -352 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -400 0 0 {name=MPVE3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -370 0 1 {name=l5 lab=E3}
-C {lab_pin.sym} 400 -400 0 0 {name=l6 lab=P1B}
+C {lab_pin.sym} 400 -400 0 0 {name=l6 lab=P23B}
 C {lab_pin.sym} 440 -430 0 1 {name=l7 lab=VREF}
 C {lab_pin.sym} 440 -400 0 1 {name=l8 lab=VDD}
 T {as MPE1} 360 -352 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -400 0 0 {name=MNGE2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -430 0 1 {name=l9 lab=E2}
-C {lab_pin.sym} 820 -400 0 0 {name=l10 lab=P1}
+C {lab_pin.sym} 820 -400 0 0 {name=l10 lab=P23}
 C {lab_pin.sym} 860 -370 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 860 -400 0 1 {name=l12 lab=VSS}
-T {E2 to VSS in P1: Ron ~1 kohm at ss_cold} 780 -352 0 0 0.18 0.18 {}
+T {E2 to VSS in P23: Ron ~1 kohm at ss_cold} 780 -352 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -400 0 0 {name=MNGE4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -430 0 1 {name=l13 lab=E4}
-C {lab_pin.sym} 1240 -400 0 0 {name=l14 lab=P1}
+C {lab_pin.sym} 1240 -400 0 0 {name=l14 lab=P14}
 C {lab_pin.sym} 1280 -370 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 -400 0 1 {name=l16 lab=VSS}
 T {as MNE2} 1200 -352 0 0 0.18 0.18 {}
@@ -413,3 +417,27 @@ T {cfb1b as cfb1a: plate fb swings vss -> vcm} 780 4068 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 4020 0 0 {name=CFB1 model=cap_mim_m3_1 W=7.63 L=7.63 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 3990 0 1 {name=l1078 lab=TB}
 C {lab_pin.sym} 1260 4050 0 1 {name=l1079 lab=FB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MPVE1B L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -670 0 1 {name=l901 lab=E1}
+C {lab_pin.sym} -20 -700 0 0 {name=l902 lab=P14B}
+C {lab_pin.sym} 20 -730 0 1 {name=l903 lab=VREF}
+C {lab_pin.sym} 20 -700 0 1 {name=l904 lab=VDD}
+T {as MPVE1} -60 -652 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MPVE1C L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -820 0 1 {name=l905 lab=E1}
+C {lab_pin.sym} -20 -850 0 0 {name=l906 lab=P14B}
+C {lab_pin.sym} 20 -880 0 1 {name=l907 lab=VREF}
+C {lab_pin.sym} 20 -850 0 1 {name=l908 lab=VDD}
+T {as MPVE1} -60 -802 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -700 0 0 {name=MPVE3B L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 -670 0 1 {name=l909 lab=E3}
+C {lab_pin.sym} 400 -700 0 0 {name=l910 lab=P23B}
+C {lab_pin.sym} 440 -730 0 1 {name=l911 lab=VREF}
+C {lab_pin.sym} 440 -700 0 1 {name=l912 lab=VDD}
+T {as MPVE3} 360 -652 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -850 0 0 {name=MPVE3C L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 -820 0 1 {name=l913 lab=E3}
+C {lab_pin.sym} 400 -850 0 0 {name=l914 lab=P23B}
+C {lab_pin.sym} 440 -880 0 1 {name=l915 lab=VREF}
+C {lab_pin.sym} 440 -850 0 1 {name=l916 lab=VDD}
+T {as MPVE3} 360 -802 0 0 0.18 0.18 {}

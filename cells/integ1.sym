@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 520 100 520 {}
-L 4 -100 -20 -100 520 {}
-L 4 100 -20 100 520 {}
+L 4 -100 600 100 600 {}
+L 4 -100 -20 -100 600 {}
+L 4 100 -20 100 600 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.15 0.15 {}
@@ -89,5 +89,17 @@ T {RST} -95 474 0 0 0.15 0.15 {}
 B 5 -102.5 497.5 -97.5 502.5 {name=RSTB dir=in}
 L 4 -120 500 -100 500 {}
 T {RSTB} -95 494 0 0 0.15 0.15 {}
+B 5 -102.5 517.5 -97.5 522.5 {name=P14 dir=in}
+L 4 -120 520 -100 520 {}
+T {P14} -95 514 0 0 0.15 0.15 {}
+B 5 -102.5 537.5 -97.5 542.5 {name=P14B dir=in}
+L 4 -120 540 -100 540 {}
+T {P14B} -95 534 0 0 0.15 0.15 {}
+B 5 -102.5 557.5 -97.5 562.5 {name=P23 dir=in}
+L 4 -120 560 -100 560 {}
+T {P23} -95 554 0 0 0.15 0.15 {}
+B 5 -102.5 577.5 -97.5 582.5 {name=P23B dir=in}
+L 4 -120 580 -100 580 {}
+T {P23B} -95 574 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
-T {@name} -60 525 0 0 0.2 0.2 {}
+T {@name} -60 605 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 410 80 410 {}
-L 4 -80 -10 -80 410 {}
-L 4 80 -10 80 410 {}
+L 4 -80 530 80 530 {}
+L 4 -80 -10 -80 530 {}
+L 4 80 -10 80 530 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
 L 4 -100 10 -80 10 {}
 T {VDD} -75 4 0 0 0.15 0.15 {}
@@ -89,5 +89,32 @@ T {S2N} 75 364 0 1 0.15 0.15 {}
 B 5 97.5 387.5 102.5 392.5 {name=S2NB dir=out}
 L 4 100 390 80 390 {}
 T {S2NB} 75 384 0 1 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=ST dir=in}
+L 4 -100 130 -80 130 {}
+T {ST} -75 124 0 0 0.15 0.15 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=STDIR dir=in}
+L 4 -100 150 -80 150 {}
+T {STDIR} -75 144 0 0 0.15 0.15 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=OPEN dir=in}
+L 4 -100 170 -80 170 {}
+T {OPEN} -75 164 0 0 0.15 0.15 {}
+B 5 97.5 407.5 102.5 412.5 {name=STEN dir=out}
+L 4 100 410 80 410 {}
+T {STEN} 75 404 0 1 0.15 0.15 {}
+B 5 97.5 427.5 102.5 432.5 {name=STENB dir=out}
+L 4 100 430 80 430 {}
+T {STENB} 75 424 0 1 0.15 0.15 {}
+B 5 97.5 447.5 102.5 452.5 {name=P14 dir=out}
+L 4 100 450 80 450 {}
+T {P14} 75 444 0 1 0.15 0.15 {}
+B 5 97.5 467.5 102.5 472.5 {name=P14B dir=out}
+L 4 100 470 80 470 {}
+T {P14B} 75 464 0 1 0.15 0.15 {}
+B 5 97.5 487.5 102.5 492.5 {name=P23 dir=out}
+L 4 100 490 80 490 {}
+T {P23} 75 484 0 1 0.15 0.15 {}
+B 5 97.5 507.5 102.5 512.5 {name=P23B dir=out}
+L 4 100 510 80 510 {}
+T {P23B} 75 504 0 1 0.15 0.15 {}
 T {@symname} -40 50.0 0 0 0.25 0.25 {}
-T {@name} -40 415 0 0 0.2 0.2 {}
+T {@name} -40 535 0 0 0.2 0.2 {}

@@ -125,6 +125,46 @@ README's table of results, each with the run that made it.
      - ``static`` at ff_cold runs the overload record and prints ``loop_recovery_cycles`` (the
        window's fill was printed apart until the
        record was cut to 140 bits after the return)
+   * - R16
+     - A force window timed by an RC delay can't meet its own rows: the RC delays spread 1.75x over
+       the corners, so a 350 ns window at tt is 471 ns at ss_hot (19 ns of precharge left) and
+       256 ns at ff_cold.
+     - high
+     - The window is a fixed fraction of the clock. One current charges a capacitor through P2 and
+       a matched capacitor from the start of P1, and the window ends where the second reaches the
+       first's held voltage at a ratio of 2/3 (``sttimer``). The timer is off while ST is low.
+     - ``selftest_window_short``, ``selftest_window_long`` and ``selftest_precharge`` rows
+       (``phases``, every corner); ``make crossings``
+   * - R17
+     - Pulling both electrodes of one side to VREF kicks 2.4 pC into the mass node, which the vcm
+       buffer can't absorb within P1: the force reads ~10 % low and a trimmed die's mean moves
+       6 to 11 fF.
+     - high
+     - The pulled pair keeps its own P1 rails (E1 to VREF and E4 to VSS, or E2 to VSS and E3 to
+       VREF), so its charges cancel. The other pair floats at the mass's potential and is precharged
+       late. No switch is added.
+     - ``selftest_sensing`` row (``stsense``, every corner, trim code 21)
+   * - R18
+     - A 2 fF mean shift can't be read from bitstream windows (two 2 x 64 windows carry up to
+       1.8 fF between them), and at code 0 the trim coupling of R17 vanishes.
+     - medium
+     - The sensing check reads the charge carried into P2 directly from the electrodes' and the
+       mass's voltages at the end of P1, on the rigid sensor at +0.21 pF and a nonzero code.
+     - ``selftest_sensing`` row
+   * - R19
+     - The self-test runs stood outside the simulation budget (580 cycles of a behavioural sensor).
+     - medium
+     - R+ and R- only, each a 2 x 64 window after 80 cycles (431 cycles at tt), and the sensing
+       check in 54 cycles a corner.
+     - cycle count printed by ``benches/coretime.py`` in CI
+   * - R20
+     - Two stated figures were wrong: the electrostatic softening raises the response, and a
+       cap-low die with a sensor factor of 1.15 overloads beyond +-0.30 nominal pF.
+     - low
+     - The model solves the plates' own equation, which holds the electrostatic stiffness (about
+       0.23 N/m with ST on), and prints the response at every corner. The trimmed range is stated
+       with the sensitivity trim.
+     - ``selftest_model_response`` (every corner) and ``selftest_model_agreement`` (tt)
    * - S1
      - A start-up bench that times each current against its own final value passes a dead bias; a
        10 us ramp kicks a start-up circuit that a 2 ms ramp does not.

@@ -97,7 +97,7 @@ if {[catch {
 
     # channels above the arrays, bottom to top
     set y 274.0
-    foreach net {VDD P1B P2B P1EB S2PB S2NB RSTB} {dict set tracks $net $y; set y [expr {$y + 1.0}]}
+    foreach net {VDD P1B P2B P1EB S2PB S2NB RSTB P14B P23B} {dict set tracks $net $y; set y [expr {$y + 1.0}]}
     set ypmos 285.0
     # signal tracks 2 um apart with a VSS shield between each two: unshielded, neighbouring tracks
     # coupled E2 to E3 (6 fF) and FB to TA (16 fF), an offset of -12 fF and +4% on Cfb1
@@ -110,7 +110,7 @@ if {[catch {
     }
     set ynmos 330.0
     set y 334.5
-    foreach net {P1 P2 P1E S2P S2N RST} {dict set tracks $net $y; set y [expr {$y + 1.0}]}
+    foreach net {P1 P2 P1E S2P S2N RST P14 P23} {dict set tracks $net $y; set y [expr {$y + 1.0}]}
 
     # Cint1 and Ch: one array, ABBA columns, Ch rows above Cint1 rows, a ring of dummies.
     # Both halves of a side share their bottom plate (SA or SB), so a column carries one side.
@@ -239,8 +239,8 @@ if {[catch {
         MNTBP nfet_01v8_lvt 1 0.15 TB S2P SB
         MNTAN nfet_01v8_lvt 1 0.15 TA S2N SB
         MNTBN nfet_01v8_lvt 1 0.15 TB S2N SA
-        MNGE2 nfet_01v8 2 0.15 E2 P1 VSS
-        MNGE4 nfet_01v8 2 0.15 E4 P1 VSS
+        MNGE2 nfet_01v8 2 0.15 E2 P23 VSS
+        MNGE4 nfet_01v8 2 0.15 E4 P14 VSS
         MNGFB nfet_01v8 0.5 0.15 FB P1 VSS
     }
     set pmos {
@@ -264,8 +264,12 @@ if {[catch {
         MPTBP pfet_01v8_lvt 1 0.35 TB S2PB SB
         MPTAN pfet_01v8_lvt 1 0.35 TA S2NB SB
         MPTBN pfet_01v8_lvt 1 0.35 TB S2NB SA
-        MPVE1 pfet_01v8 4 0.15 E1 P1B VREF
-        MPVE3 pfet_01v8 4 0.15 E3 P1B VREF
+        MPVE1 pfet_01v8 4 0.15 E1 P14B VREF
+        MPVE1B pfet_01v8 4 0.15 E1 P14B VREF
+        MPVE1C pfet_01v8 4 0.15 E1 P14B VREF
+        MPVE3 pfet_01v8 4 0.15 E3 P23B VREF
+        MPVE3B pfet_01v8 4 0.15 E3 P23B VREF
+        MPVE3C pfet_01v8 4 0.15 E3 P23B VREF
         MPVFA pfet_01v8 1 0.15 FA P1B VREF
     }
     set cells [dict create]
@@ -331,7 +335,7 @@ if {[catch {
 
     # tracks span their connections, the two (four) of a pair (the electrodes) alike, so that each
     # sees the same shield; ports start at the left edge and carry their labels
-    set ports {VDD VSS VREF VCM E1 E2 E3 E4 SA SB GA GB OUTP OUTN P1 P1B P2 P2B P1E P1EB S2P S2PB S2N S2NB RST RSTB}
+    set ports {VDD VSS VREF VCM E1 E2 E3 E4 SA SB GA GB OUTP OUTN P1 P1B P2 P2B P1E P1EB S2P S2PB S2N S2NB RST RSTB P14 P14B P23 P23B}
     set groups {{E1 E2 E3 E4} {FA FB} {TA TB} {SA SB} {CA CB} {OUTN OUTP} {GA GB}}
     dict for {net y} $tracks {
         set xs [dict get $reaches $net]

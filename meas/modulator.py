@@ -117,3 +117,22 @@ def latch_record(path, vdd, t_from):
     keep = t >= t_from
     n, undecided = undecided_cycles(t[keep], oa[keep], ob[keep], win[keep], vdd)
     return n, undecided, changes_outside(t[keep], y[keep], win[keep], vdd)
+
+
+SENSE_NODES = ("v(xs.f1)", "v(xs.f2)", "v(xs.f3)", "v(xs.f4)", "v(xs.m)")
+
+
+def carried_charge_fc(path, dc_pf, times):
+    """Differential charge (fC) that the electrodes carry into P2, at each of times (ends of P1).
+
+    The rigid sensor's capacitors C1 = C4 = 2 pF + dC/4 and C2 = C3 = 2 pF - dC/4 hold, against the
+    mass, the charge that P2 moves onto SA (E1, E2) and SB (E3, E4).
+    """
+    t, (v1, v2, v3, v4, vm) = read_wrdata(path, 5)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasError(f"{path}: the record does not span the sampling times")
+    c = np.array([2 + dc_pf / 4, 2 - dc_pf / 4, 2 - dc_pf / 4, 2 + dc_pf / 4]) * 1e-12
+    at = [np.interp(times, t, v) for v in (v1, v2, v3, v4, vm)]
+    q = [ck * (vk - at[4]) for ck, vk in zip(c, at[:4])]
+    return (q[0] + q[1] - q[2] - q[3]) * 1e15

@@ -42,6 +42,26 @@ def test_garbled_or_failed_line_fails(line):
         crossings.parse_figures(line + "\n", "comparator", "ss_cold")
 
 
+LONG = "phases ss_cold: gap_ns=13.32, lead_ns=4.14 and 2 more\n"
+LOG = ("gap_ns = 13.32\nlead_ns = 4.14\nwindow_ns = 12.09\nforce_lo_ns              =  346.02\n"
+       "Total analysis time (seconds) = 24.75\n")
+
+
+def test_shortened_line_reads_the_rest_from_the_log():
+    f = crossings.parse_figures(LONG, "phases", "ss_cold", LOG)
+    assert f == {"gap_ns": (13.32, 13.32), "lead_ns": (4.14, 4.14), "window_ns": (12.09, 12.09),
+                 "force_lo_ns": (346.02, 346.02)}
+
+
+def test_shortened_line_without_its_figures_fails():
+    with pytest.raises(crossings.RunError):
+        crossings.parse_figures(LONG, "phases", "ss_cold")
+    with pytest.raises(crossings.RunError):
+        crossings.parse_figures(LONG, "phases", "ss_cold", "gap_ns = 13.32\nwindow_ns = 12.09\n")
+    with pytest.raises(crossings.RunError):
+        crossings.parse_figures(LONG, "phases", "ss_cold", LOG + "extra_ns = 1\n")
+
+
 def test_judge_limits():
     assert crossings.judge(19.9, {"max": 20.0})
     assert not crossings.judge(20.1, {"max": 20.0})
@@ -237,7 +257,8 @@ def test_benches_and_order():
 def test_render_only_from_saved_results(tmp_path):
     import json
     rows = crossings.load_rows(crossings.ROW_FILES + crossings.BLOCK_ROW_FILES)
-    results = [run("phases", c, window_ns=12.0, gap_ns=13.0, lead_ns=4.0) for c in crossings.CORNERS]
+    results = [run("phases", c, window_ns=12.0, gap_ns=13.0, lead_ns=4.0, force_lo_ns=330.0, force_hi_ns=340.0,
+                   precharge_ns=140.0) for c in crossings.CORNERS]
     results += [run("comparator", c, decide_ns=2.0) for c in crossings.CORNERS]
     results += [run("trim_step", c, dnl_ff=0.0, mean_step_ff=10.0) for c in crossings.CORNERS]
     (tmp_path / "results.json").write_text(json.dumps(results))

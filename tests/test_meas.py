@@ -352,3 +352,59 @@ def test_changes_outside_the_window_known_answer_and_refusals():
     y[3] = np.inf
     with pytest.raises(MeasError):
         modulator.changes_outside(t, y, win, 1.8)
+
+
+def _sense_record(path, v, t_end=2e-6, n=201):
+    t = np.linspace(0, t_end, n)
+    cols = []
+    for level in v:
+        cols += [t, np.full_like(t, level) if np.isscalar(level) else level(t)]
+    np.savetxt(path, np.column_stack(cols))
+
+
+def test_carried_charge_known_answer(tmp_path):
+    from meas import modulator
+    path = tmp_path / "sense.dat"
+    _sense_record(path, (1.2, 0.0, 1.2, 0.0, 0.6))
+    q = modulator.carried_charge_fc(path, 0.21, [0.5e-6, 1.5e-6])
+    assert q == pytest.approx([126.0, 126.0], rel=1e-9)
+
+
+def test_carried_charge_sides_and_sign(tmp_path):
+    from meas import modulator
+    path = tmp_path / "sense.dat"
+    # E1 alone 0.1 V higher: +0.1 V x 2.0525 pF onto SA
+    _sense_record(path, (1.3, 0.0, 1.2, 0.0, 0.6))
+    high_e1 = modulator.carried_charge_fc(path, 0.21, [1e-6])[0]
+    _sense_record(path, (1.2, 0.0, 1.3, 0.0, 0.6))
+    high_e3 = modulator.carried_charge_fc(path, 0.21, [1e-6])[0]
+    assert high_e1 - 126.0 == pytest.approx(205.25, rel=1e-6)
+    assert high_e3 - 126.0 == pytest.approx(-194.75, rel=1e-6)
+    # the mass's own potential cancels between SA and SB
+    _sense_record(path, (1.2, 0.0, 1.2, 0.0, 0.61))
+    assert modulator.carried_charge_fc(path, 0.21, [1e-6])[0] == pytest.approx(126.0, rel=1e-9)
+
+
+def test_carried_charge_interpolates_in_time(tmp_path):
+    from meas import modulator
+    path = tmp_path / "sense.dat"
+    _sense_record(path, (lambda t: 1.2 + 0.1 * t / 2e-6, 0.0, 1.2, 0.0, 0.6))
+    q = modulator.carried_charge_fc(path, 0.0, [0.0, 1e-6, 2e-6])
+    # balanced sensor: 2 pF x (V1 - 1.2 V)
+    assert q == pytest.approx([0.0, 100.0, 200.0], abs=1e-9)
+
+
+def test_carried_charge_fails_on_bad_records(tmp_path):
+    from meas import modulator
+    path = tmp_path / "sense.dat"
+    _sense_record(path, (1.2, 0.0, 1.2, 0.0))
+    with pytest.raises(MeasError):
+        modulator.carried_charge_fc(path, 0.21, [1e-6])
+    _sense_record(path, (1.2, 0.0, 1.2, 0.0, 0.6))
+    with pytest.raises(MeasError):
+        modulator.carried_charge_fc(path, 0.21, [3e-6])
+    path.write_text("garbled line\n")
+    with pytest.raises(MeasError):
+        modulator.carried_charge_fc(path, 0.21, [1e-6])
+    with pytest.raises(MeasError):
+        modulator.carried_charge_fc(tmp_path / "missing.dat", 0.21, [1e-6])

@@ -22,7 +22,10 @@ Rt3 t3_s t3 1k
 Rt2 t2_s t2 1k
 Rt1 t1_s t1 1k
 Rt0 t0_s t0 1k
-xdut vdd 0 vref clk rstn t5 t4 t3 t2 t1 t0 e1 e2 e3 e4 pm bs madrona
+* self-test pins held low by the bench's pull-downs; a self-test deck drives them with sources
+Rst st 0 10k
+Rstdir stdir 0 10k
+xdut vdd 0 vref clk rstn t5 t4 t3 t2 t1 t0 st stdir e1 e2 e3 e4 pm bs madrona
 * the decimator's input and routing
 Cbs bs 0 50f
 * Time-step control, not circuitry: five unconnected bench sources whose edges put breakpoints every

@@ -10,4 +10,4 @@ by ybs 0 v={vdd} - v(ys)
 ry ys y 100
 ryb ybs yb 100
 xph vdd vss clk rstn y yb p1 p1b p2 p2b p1e p1eb p2e p2eb lat win rst rstb
-+ s1p s1pb s1n s1nb s2p s2pb s2n s2nb phases
++ s1p s1pb s1n s1nb s2p s2pb s2n s2nb vss vss vss sten stenb p14 p14b p23 p23b phases

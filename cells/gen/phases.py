@@ -26,7 +26,8 @@ for name, direction in [("VDD", "inout"), ("VSS", "inout"), ("CLK", "in"), ("RST
                         ("P1E", "out"), ("P1EB", "out"), ("P2E", "out"), ("P2EB", "out"), ("LAT", "out"),
                         ("WIN", "out"), ("RST", "out"), ("RSTB", "out"), ("S1P", "out"), ("S1PB", "out"),
                         ("S1N", "out"), ("S1NB", "out"), ("S2P", "out"), ("S2PB", "out"), ("S2N", "out"),
-                        ("S2NB", "out")]:
+                        ("S2NB", "out"), ("ST", "in"), ("STDIR", "in"), ("OPEN", "in"), ("STEN", "out"),
+                        ("STENB", "out"), ("P14", "out"), ("P14B", "out"), ("P23", "out"), ("P23B", "out")]:
     sheet.port(name, direction)
 
 
@@ -40,6 +41,38 @@ def nor2(name, a, b, y, wn, wp, note=""):
     sheet.fet(f"M{name}nb", "nfet_01v8", y, b, "VSS", wn, LN)
     sheet.fet(f"M{name}pa", "pfet_01v8", y, a, f"{name}_x", wp, LP)
     sheet.fet(f"M{name}pb", "pfet_01v8", f"{name}_x", b, "VDD", wp, LP)
+
+
+def nand3(name, a, b, c, y, wn, wp, note=""):
+    sheet.fet(f"M{name}na", "nfet_01v8", y, a, f"{name}_x", wn, LN, note)
+    sheet.fet(f"M{name}nb", "nfet_01v8", f"{name}_x", b, f"{name}_y", wn, LN)
+    sheet.fet(f"M{name}nc", "nfet_01v8", f"{name}_y", c, "VSS", wn, LN)
+    sheet.fet(f"M{name}pa", "pfet_01v8", y, a, "VDD", wp, LP)
+    sheet.fet(f"M{name}pb", "pfet_01v8", y, b, "VDD", wp, LP)
+    sheet.fet(f"M{name}pc", "pfet_01v8", y, c, "VDD", wp, LP)
+
+
+def gate(name, d, s, on_n, on_p):
+    sheet.fet(f"M{name}n", "nfet_01v8", d, on_n, s, 0.42, LN)
+    sheet.fet(f"M{name}p", "pfet_01v8", d, on_p, s, 0.42, LP)
+
+
+def flop(name, d, q, qb, note):
+    """Samples d on CLK falling: master open while CLK is high, slave while it is low; RST clears q."""
+    gate(f"{name}t1", d, f"{name}_m1", "CK", "CKB")
+    sheet.fet(f"M{name}m1", "nfet_01v8", f"{name}_m2", f"{name}_m1", "VSS", 0.42, LN, note)
+    sheet.fet(f"M{name}m2", "nfet_01v8", f"{name}_m2", "RST", "VSS", 0.42, LN)
+    sheet.fet(f"M{name}m3", "pfet_01v8", f"{name}_m2", f"{name}_m1", f"{name}_m3", 0.84, LP)
+    sheet.fet(f"M{name}m4", "pfet_01v8", f"{name}_m3", "RST", "VDD", 0.84, LP)
+    inv(f"{name}f1", f"{name}_m2", f"{name}_m4", 0.42, 0.42)
+    gate(f"{name}t2", f"{name}_m4", f"{name}_m1", "CKB", "CK")
+    gate(f"{name}t3", f"{name}_m2", f"{name}_s1", "CKB", "CK")
+    sheet.fet(f"M{name}s1", "nfet_01v8", q, f"{name}_s1", "VSS", 0.42, LN)
+    sheet.fet(f"M{name}s2", "nfet_01v8", q, "RST", "VSS", 0.42, LN)
+    sheet.fet(f"M{name}s3", "pfet_01v8", q, f"{name}_s1", f"{name}_s3", 0.84, LP)
+    sheet.fet(f"M{name}s4", "pfet_01v8", f"{name}_s3", "RST", "VDD", 0.84, LP)
+    inv(f"{name}f2", q, qb, 0.42, 0.84)
+    gate(f"{name}t4", qb, f"{name}_s1", "CK", "CKB")
 
 
 def nand2(name, a, b, y, wn, wp, note=""):
@@ -85,10 +118,23 @@ for k in (1, 2):
         nand2(f"S{k}{side}", f"PH{k}D", y, f"S{k}{side}B", 0.42, 0.84, f"S{k}{side}B = not(PH{k}D and {y})")
         inv(f"S{k}{side}i", f"S{k}{side}B", f"S{k}{side}", 0.42, 0.84, "switch gates: 4..7 fF")
 
+sheet.section("self-test: ST and STDIR sampled as CLK falls, cleared while RSTN is low")
+flop("FS", "ST", "STEN", "STENB", "STEN enables the force-window timer from this P2 on")
+flop("FD", "STDIR", "DIR", "DIRB", "DIR = 1 pulls towards E2 and E3")
+
+sheet.section("self-test: electrode precharge pairs (E1, E4) and (E2, E3)")
+nand3("H23", "OPEN", "STEN", "DIRB", "K23", 0.84, 0.42, "K23 low holds (E2, E3) off through the force window")
+nand3("H14", "OPEN", "STEN", "DIR", "K14", 0.84, 0.42)
+for pair in ("14", "23"):
+    nand2(f"Q{pair}", "PH1D", f"K{pair}", f"P{pair}B", 0.84, 1.0,
+          "one stage from PH1D like P1B, so the pair's switches open with P1's" if pair == "14" else "")
+    inv(f"QO{pair}", f"P{pair}B", f"P{pair}", 0.42, 1.0, "one precharge gate: ~4 fF")
+
 sheet.section("wire load estimates")
 for net, femto in [("CK", 3), ("CKB", 3), ("PH1", 3), ("PH2", 3), ("PH1D", 5), ("PH2D", 5), ("F1", 3),
                    ("F2", 3), ("P1", 10), ("P1B", 10), ("P2", 10), ("P2B", 10), ("P1E", 5), ("P1EB", 5),
-                   ("P2E", 5), ("P2EB", 5), ("LAT", 3), ("WIN", 3), ("RST", 3), ("RSTB", 3)]:
+                   ("P2E", 5), ("P2EB", 5), ("LAT", 3), ("WIN", 3), ("RST", 3), ("RSTB", 3),
+                   ("P14", 5), ("P14B", 5), ("P23", 5), ("P23B", 5), ("STEN", 3), ("OPEN", 3)]:
     sheet.wire(net, femto)
 
 if __name__ == "__main__":

@@ -70,6 +70,18 @@ class Sheet:
         if note:
             self.lines.append(f"T {{{note}}} {x + 40} {y + 40} 0 0 0.15 0.15 {{}}")
 
+    def res(self, name, p, m, w, l, note=""):
+        """res_high_po between p and m, body to VSS."""
+        self._name(name)
+        x, y = self._slot()
+        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 "
+                          f"{{name={name} W={w:g} L={l:g} model=res_high_po spiceprefix=X mult=1}}")
+        self._label(x, y - 30, p, False)
+        self._label(x, y + 30, m, False)
+        self._label(x - 20, y, "VSS", False)
+        if note:
+            self.lines.append(f"T {{{note}}} {x + 40} {y + 40} 0 0 0.15 0.15 {{}}")
+
     def wire(self, net, femto, note="wire load estimate"):
         name = f"Cw_{net}"
         self._name(name)

@@ -15,6 +15,7 @@ bench; everything else, bias and 0.6 V common mode included, is on the macro.
  PM <-- vcm (0.6 V)         +------+      | OTA2     |      | latch + SR |
  TRIM[5:0] -> trim array -> SA/SB         +----------+      +------------+
  Cint1, Cfb1 on SA/SB                     phases: P1 P2 (+early, complements), LAT   bias: constant-gm
+ ST, STDIR -> phases: electrode pairs (E1, E4), (E2, E3) <- sttimer (force window, 2/3 of P2)
 ```
 
 In P1 the electrodes are precharged (E1, E3 to VREF; E2, E4 to VSS), the summing nodes SA/SB sit at
@@ -24,6 +25,13 @@ units dump their charge into SA/SB and OTA1 integrates it on Cint1 (10 pF) throu
 cancels. The second integrator (Cint2 = Cs2 = 4 pF, Cfb2 = 0.1 pF) and a regenerative latch close a
 second-order loop with NTF = (1 - z^-1)^2. The bitstream's density of ones rises with dC:
 dC = (2 mean(BS) - 1) x 0.5 pF.
+
+An electrostatic self-test pulls the proof mass on demand. With ST high, one electrode pair (E1 and
+E4 for STDIR = 0, E2 and E3 for STDIR = 1) is precharged from the start of P1 while the other floats at
+the mass's potential through a force window of 2/3 of P2 (about 345 ns) and is precharged in the rest
+of P1, so the mass is pulled towards the first pair and the output moves by about 50 fF on the bench
+sensor with mechanics. What is sensed at the end of P1 is unchanged. The datasheet's "Self-test"
+section gives the pins, the timing and the response at each corner.
 
 ## Results
 
@@ -104,7 +112,7 @@ by `layout/png.py` (`make png`).
 
 | cell | area | devices | own row on the extraction |
 |---|---|---|---|
-| `integ1` | 91,768 um^2 (Cint1 10 and Ch 8 units of 1 pF a side, common-centroid in one array with a ring of dummies; Cfb1 2 units of 7.63 um a side, ABBA with dummies) | 86 | Cfb1/Cint1 0.02468 (ff_cold) .. 0.02526 (ss_hot), 0.0245..0.0255 |
+| `integ1` | 92,308 um^2 (Cint1 10 and Ch 8 units of 1 pF a side, common-centroid in one array with a ring of dummies; Cfb1 2 units of 7.63 um a side, ABBA with dummies) | 90 | Cfb1/Cint1 0.02468 (ff_cold) .. 0.02526 (ss_hot), 0.0245..0.0255 |
 | `ota` | 15,093 um^2 | 62 | DC gain 73.97 (ss_hot) .. 75.95 dB (ff_cold), >= 66 dB |
 
 The row figures come from `signoff run signoff/integ1.toml` and `signoff run signoff/ota.toml` on this
@@ -145,13 +153,13 @@ crossings (doc/crossings.md).
 
 | where | what |
 |---|---|
-| `cells/*.sch`, `cells/*.sym` | the leaf cells in xschem: `ota`, `integ1`, `trim`, `integ2`, `comparator`, `phases`, `bias`, `vcm`; sizes and their reasons beside each device |
+| `cells/*.sch`, `cells/*.sym` | the leaf cells in xschem: `ota`, `integ1`, `trim`, `integ2`, `comparator`, `phases`, `sttimer`, `bias`, `vcm`; sizes and their reasons beside each device; `cells/gen/` writes `phases`, `sttimer` and `trim` from device lists |
 | `spice/madrona.spice` | the whole modulator above the leaves (hand-written SPICE) |
 | `layout/*.tcl` | Magic scripts that draw `ota` and `integ1` from the kit's device generators into `build/layout/` (`make layout`); `layout/png.py` makes `doc/img/*.png` from their GDS (`make png`) |
 | `rtl/sinc3.sv`, `tb/` | the sinc3 decimator by 125 (SystemVerilog), its self-checking testbench and reset test under Icarus Verilog, run by `tb/rtl.py` (`make rtl`) |
 | `flow/` | the decimator through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate): `flow/run.py` prints its violations and slacks |
 | `benches/` | ngspice decks and the scripts of command benches; `benches/lib/` holds the bench sensor and the bench around the chip; `benches/coretime.py` sums each bench's core time |
-| `model/` | the model of the loop (`loop.py`, the integrators' equations in the circuit's charges and voltages) and its block simulations at a corner (`blocks.py`) |
+| `model/` | the model of the loop (`loop.py`, the integrators' equations in the circuit's charges and voltages) its block simulations at a corner (`blocks.py`) and the self-test's pull on the bench sensor (`mechanics.py`) |
 | `trim/` | the offset-trim procedure a tester runs at 27 C and 1.8 V on the decimated zero-g output |
 | `meas/` | measurement code (bitstream, sinc2 mean, static line, sine fit, loop gain, noise sum, current, spectrum and SNDR, the decimator's integer words) |
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (deliberate test bugs) |

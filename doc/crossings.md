@@ -2,7 +2,7 @@
 
 Each block's shortest bench runs once at the crossings that the supply, temperature and passive ranges allow beside the signed-off corners: fast and hot at low supply, slow and cold, and the passives against the transistors. The runs are made by `python3 benches/crossings.py` through `signoff sim benches/crossings.toml`, on the schematics with `ota` and `integ1` extracted (C only), without mismatch. A figure is judged against the rows of `signoff/madrona.limits.toml`, `signoff/madrona.toml`, `signoff/ota.toml` and `signoff/integ1.toml` that hold at that corner. Rows drawn over mismatch samples are not judged here. A run that fails or prints no figure is listed as failed.
 
-Run by `make crossings` on 2026-12-23 19:29 UTC, on the tree of commit 49852c0 with uncommitted changes.
+Run by `make crossings` on 2026-12-23 23:29 UTC, on the tree of commit a6313be with uncommitted changes.
 
 ## Corners
 
@@ -19,7 +19,8 @@ Run by `make crossings` on 2026-12-23 19:29 UTC, on the tree of commit 49852c0 w
 |---|---|
 | startup | bias start-up after a 10 us and a 2 ms supply ramp, against the live operating point |
 | vcm | common-mode buffer loop gain and settling on the chip's load |
-| phases | non-overlap gaps, early-phase lead and the comparator's decision window (window_ns, LAT rising to WIN falling), the phase generator loaded by the whole modulator (18.5 us) |
+| phases | non-overlap gaps, early-phase lead, the comparator's decision window (window_ns, LAT rising to WIN falling) and the self-test's force and precharge windows, the phase generator loaded by the whole modulator (19.6 us) |
+| sttimer | the self-test's force-window timer alone on ideal phases: windows, held voltage, comparator delay, edges of OPEN a cycle and supply current with EN low and high |
 | comparator | offset by binary search (offset_mv, INP - INN at the trip point) and the time from LAT rising to both Y and YB past half supply for 1 mV beyond the trip point (decide_ns) |
 | trim_step | the trim array alone between ideal integrators: each bit's charge in both signs, full scale, mean step and DNL, without mismatch (benches/trim_step.sp) |
 | switches | on-resistance of each lvt transmission gate over 0.3..0.9 V, worst value and max/min ratio; plain4 is a gate of plain devices kept as a reference |
@@ -36,17 +37,21 @@ These figures meet their rows with less than a quarter of the limit (or of the b
 
 | bench | corner | figure | value | limit | room |
 |---|---|---|---|---|---|
-| phases | ff_res_high | gap_ns | 5.89 | min 5 | 18% |
-| phases | ff_res_high | window_ns | 5.75 | min 5 | 15% |
+| phases | ff_hot_low | force_hi_ns | 349.3 | max 400 | 13% |
+| phases | ss_cold | force_hi_ns | 346.1 | max 400 | 13% |
+| phases | ss_res_low | force_hi_ns | 346 | max 400 | 14% |
+| phases | ff_res_high | gap_ns | 5.6 | min 5 | 12% |
+| phases | ff_res_high | window_ns | 5.56 | min 5 | 11% |
+| phases | ff_res_high | force_hi_ns | 345.2 | max 400 | 14% |
 | integ1_alone | ss_cold | ratio | 0.02525..0.02526 | min 0.0245 max 0.0255 | 24% |
 | integ1_alone | ss_res_low | ratio | 0.02468..0.0247 | min 0.0245 max 0.0255 | 18% |
-| integ1_alone | ff_res_high | ratio | 0.02525..0.02525 | min 0.0245 max 0.0255 | 25% |
+| integ1_alone | ff_res_high | ratio | 0.02525..0.02525 | min 0.0245 max 0.0255 | 24% |
 | ota2 | ff_hot_low | pm_deg | 67.85 | min 60 | 13% |
 | ota2 | ff_hot_low | cm_pm_deg | 69.12 | min 60 | 15% |
-| ota2 | ss_cold | pm_deg | 67.33 | min 60 | 12% |
-| ota2 | ss_cold | cm_pm_deg | 69.3 | min 60 | 15% |
-| ota2 | ss_res_low | pm_deg | 64.94 | min 60 | 8% |
-| ota2 | ss_res_low | cm_pm_deg | 69.49 | min 60 | 16% |
+| ota2 | ss_cold | pm_deg | 67.32 | min 60 | 12% |
+| ota2 | ss_cold | cm_pm_deg | 69.29 | min 60 | 15% |
+| ota2 | ss_res_low | pm_deg | 64.93 | min 60 | 8% |
+| ota2 | ss_res_low | cm_pm_deg | 69.47 | min 60 | 16% |
 | ota2 | ff_res_high | pm_deg | 67.72 | min 60 | 13% |
 | ota2 | ff_res_high | cm_pm_deg | 68.86 | min 60 | 15% |
 
@@ -57,9 +62,9 @@ The comparator's slowest decision for 1 mV (`comparator.decide_ns`) is set again
 | corner | decide (ns) | window (ns) | slack (ns) | share of the window | verdict |
 |---|---|---|---|---|---|
 | ff_hot_low | 1.53 | 10.3 | 8.76 | 15% | pass |
-| ss_cold | 2.19 | 12.1 | 9.91 | 18% | pass |
-| ss_res_low | 2.19 | 12.1 | 9.92 | 18% | pass |
-| ff_res_high | 1.15 | 5.75 | 4.6 | 20% | pass |
+| ss_cold | 2.19 | 12.1 | 9.9 | 18% | pass |
+| ss_res_low | 2.19 | 12.1 | 9.9 | 18% | pass |
+| ff_res_high | 1.15 | 5.56 | 4.41 | 21% | pass |
 
 ## Trim array without mismatch
 
@@ -108,10 +113,14 @@ At the worst point the 10 pF / 0.25 pF network is left with 0.0003 of its step. 
 | vcm | ss_cold | ugf_hz = 1.363e+05<br>t0_db = 42.94<br>vcm_avg = 0.6008<br>ivdd_vcm = -1.016e-05<br>ivdd_bias = -2.492e-05<br>vcm_max = 0.6226<br>vcm_min = 0.5779<br>isup_vcm_ua = 10.16<br>vcm_spike_mv = 44.74<br>vcm_v = 0.6008<br>vcm_at_end = 0.6005..0.6008<br>vcm_phase_err_mv = 0.3313<br>vcm_err_mv = 0.835<br>pm_deg_0 = 89.99<br>pm_deg = 89.99 | pass |
 | vcm | ss_res_low | ugf_hz = 2.04e+05<br>t0_db = 43.07<br>vcm_avg = 0.6007<br>ivdd_vcm = -1.501e-05<br>ivdd_bias = -3.731e-05<br>vcm_max = 0.6267<br>vcm_min = 0.5729<br>isup_vcm_ua = 15.02<br>vcm_spike_mv = 53.86<br>vcm_v = 0.6007<br>vcm_at_end = 0.6003..0.6006<br>vcm_phase_err_mv = 0.3792<br>vcm_err_mv = 0.6801<br>pm_deg_0 = 89.92<br>pm_deg = 89.92 | pass |
 | vcm | ff_res_high | ugf_hz = 1.329e+05<br>t0_db = 42.35<br>vcm_avg = 0.6008<br>ivdd_vcm = -1.075e-05<br>ivdd_bias = -2.459e-05<br>vcm_max = 0.6224<br>vcm_min = 0.5778<br>isup_vcm_ua = 10.75<br>vcm_spike_mv = 44.65<br>vcm_v = 0.6008<br>vcm_at_end = 0.6004..0.6007<br>vcm_phase_err_mv = 0.3461<br>vcm_err_mv = 0.7486<br>pm_deg_0 = 90.08<br>pm_deg = 90.08 | pass |
-| phases | ff_hot_low | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.75e-05<br>win_off = 1.752e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 11.95<br>gap21_ns = 11.44<br>gap_ns = 11.44<br>lead1_ns = 2.8<br>lead2_ns = 3.22<br>lead_ns = 2.8<br>window_ns = 10.29 | pass |
-| phases | ss_cold | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.68<br>gap21_ns = 13.89<br>gap_ns = 13.68<br>lead1_ns = 4.02<br>lead2_ns = 4.56<br>lead_ns = 4.02<br>window_ns = 12.1 | pass |
-| phases | ss_res_low | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.67<br>gap21_ns = 13.89<br>gap_ns = 13.67<br>lead1_ns = 4.02<br>lead2_ns = 4.56<br>lead_ns = 4.02<br>window_ns = 12.11 | pass |
-| phases | ff_res_high | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.751e-05<br>p2b_on = 1.751e-05<br>lat_up = 1.75e-05<br>win_off = 1.751e-05<br>p1_mid = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.8e-05<br>p2b_off = 1.8e-05<br>p1_on = 1.801e-05<br>p1b_on = 1.801e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 6.6<br>gap21_ns = 5.89<br>gap_ns = 5.89<br>lead1_ns = 1.42<br>lead2_ns = 1.69<br>lead_ns = 1.42<br>window_ns = 5.75 | pass |
+| phases | ff_hot_low | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.75e-05<br>win_off = 1.752e-05<br>p1_mid = 1.75e-05<br>p14_off = 1.75e-05<br>p14b_off = 1.75e-05<br>p23_off = 1.75e-05<br>p23b_off = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 11.54<br>gap21_ns = 11.85<br>gap_ns = 11.54<br>lead1_ns = 2.86<br>lead2_ns = 3.15<br>lead_ns = 2.86<br>window_ns = 10.29<br>a14_on = 1.702e-05<br>a23_on = 1.737e-05<br>a23_off = 1.75e-05<br>b23_on = 1.902e-05<br>b14_on = 1.936e-05<br>b14_off = 1.95e-05<br>force14_ns = 349.3<br>force23_ns = 344.7<br>force_lo_ns = 344.7<br>force_hi_ns = 349.3<br>precharge14_ns = 138.1<br>precharge23_ns = 142.7<br>precharge_ns = 138.1 | pass |
+| phases | ss_cold | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p14_off = 1.751e-05<br>p14b_off = 1.751e-05<br>p23_off = 1.751e-05<br>p23b_off = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.32<br>gap21_ns = 13.48<br>gap_ns = 13.32<br>lead1_ns = 4.14<br>lead2_ns = 4.17<br>lead_ns = 4.14<br>window_ns = 12.09<br>a14_on = 1.702e-05<br>a23_on = 1.737e-05<br>a23_off = 1.751e-05<br>b23_on = 1.902e-05<br>b14_on = 1.937e-05<br>b14_off = 1.951e-05<br>force14_ns = 346<br>force23_ns = 346.1<br>force_lo_ns = 346<br>force_hi_ns = 346.1<br>precharge14_ns = 139.2<br>precharge23_ns = 139.2<br>precharge_ns = 139.2 | pass |
+| phases | ss_res_low | p1_off = 1.751e-05<br>p1b_off = 1.751e-05<br>p2_on = 1.752e-05<br>p2b_on = 1.752e-05<br>lat_up = 1.751e-05<br>win_off = 1.752e-05<br>p1_mid = 1.751e-05<br>p14_off = 1.751e-05<br>p14b_off = 1.751e-05<br>p23_off = 1.751e-05<br>p23b_off = 1.751e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.801e-05<br>p2b_off = 1.801e-05<br>p1_on = 1.802e-05<br>p1b_on = 1.802e-05<br>p2_mid = 1.801e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 13.67<br>gap21_ns = 13.47<br>gap_ns = 13.47<br>lead1_ns = 4.16<br>lead2_ns = 4.17<br>lead_ns = 4.16<br>window_ns = 12.09<br>a14_on = 1.702e-05<br>a23_on = 1.737e-05<br>a23_off = 1.751e-05<br>b23_on = 1.902e-05<br>b14_on = 1.937e-05<br>b14_off = 1.951e-05<br>force14_ns = 346<br>force23_ns = 344.3<br>force_lo_ns = 344.3<br>force_hi_ns = 346<br>precharge14_ns = 139.3<br>precharge23_ns = 141.1<br>precharge_ns = 139.3 | pass |
+| phases | ff_res_high | p1_off = 1.75e-05<br>p1b_off = 1.75e-05<br>p2_on = 1.751e-05<br>p2b_on = 1.751e-05<br>lat_up = 1.75e-05<br>win_off = 1.751e-05<br>p1_mid = 1.75e-05<br>p14_off = 1.75e-05<br>p14b_off = 1.75e-05<br>p23_off = 1.75e-05<br>p23b_off = 1.75e-05<br>p1e_mid = 1.75e-05<br>p2_off = 1.8e-05<br>p2b_off = 1.8e-05<br>p1_on = 1.801e-05<br>p1b_on = 1.801e-05<br>p2_mid = 1.8e-05<br>p2e_mid = 1.8e-05<br>gap12_ns = 6.38<br>gap21_ns = 5.6<br>gap_ns = 5.6<br>lead1_ns = 1.69<br>lead2_ns = 1.86<br>lead_ns = 1.69<br>window_ns = 5.56<br>a14_on = 1.701e-05<br>a23_on = 1.735e-05<br>a23_off = 1.75e-05<br>b23_on = 1.901e-05<br>b14_on = 1.935e-05<br>b14_off = 1.95e-05<br>force14_ns = 345.2<br>force23_ns = 343.6<br>force_lo_ns = 343.6<br>force_hi_ns = 345.2<br>precharge14_ns = 148.7<br>precharge23_ns = 150.4<br>precharge_ns = 148.7 | pass |
+| sttimer | ff_hot_low | p1_up = 6.011e-06<br>p1_down = 6.502e-06<br>open_down = 6.362e-06<br>cross = 6.344e-06<br>open_90 = 6.362e-06<br>open_10 = 6.362e-06<br>va_start = 0.5795<br>va_cross = 0.5817<br>ts_cross = 0.9807<br>force_ns = 351.6<br>precharge_ns = 140.4<br>va_v = 0.5817<br>va_droop_mv = -2.246<br>delay_ns = 18.26<br>tail_vsd_v = 0.6394<br>open_fall_ns = 0.556<br>i_off = -6.376e-07<br>i_on = -5.922e-06<br>idd_off_na = 637.6<br>idd_on_ua = 5.922<br>open_edges = 2<br>top = 3.435e-07..1.624<br>bottom = -0.0006029..1.62<br>still_mv = 7.946 | pass |
+| sttimer | ss_cold | p1_up = 6.011e-06<br>p1_down = 6.502e-06<br>open_down = 6.364e-06<br>cross = 6.341e-06<br>open_90 = 6.364e-06<br>open_10 = 6.364e-06<br>va_start = 0.3781<br>va_cross = 0.3788<br>ts_cross = 1.179<br>force_ns = 353.2<br>precharge_ns = 138.8<br>va_v = 0.3788<br>va_droop_mv = -0.6883<br>delay_ns = 22.58<br>tail_vsd_v = 0.4412<br>open_fall_ns = 0.552<br>i_off = -4.766e-10<br>i_on = -3.753e-06<br>idd_off_na = 0.4766<br>idd_on_ua = 3.753<br>open_edges = 2<br>top = 1.196e-07..1.625<br>bottom = -0.0003563..1.62<br>still_mv = 9.516 | pass |
+| sttimer | ss_res_low | p1_up = 6.011e-06<br>p1_down = 6.502e-06<br>open_down = 6.362e-06<br>cross = 6.344e-06<br>open_90 = 6.361e-06<br>open_10 = 6.362e-06<br>va_start = 0.615<br>va_cross = 0.6161<br>ts_cross = 1.385<br>force_ns = 351.2<br>precharge_ns = 140.8<br>va_v = 0.6161<br>va_droop_mv = -1.116<br>delay_ns = 18.05<br>tail_vsd_v = 0.2355<br>open_fall_ns = 0.533<br>i_off = -4.766e-10<br>i_on = -4.667e-06<br>idd_off_na = 0.4766<br>idd_on_ua = 4.667<br>open_edges = 2<br>top = 1.438e-07..1.625<br>bottom = -0.0003563..1.62<br>still_mv = 9.516 | pass |
+| sttimer | ff_res_high | p1_up = 6.011e-06<br>p1_down = 6.502e-06<br>open_down = 6.356e-06<br>cross = 6.341e-06<br>open_90 = 6.356e-06<br>open_10 = 6.356e-06<br>va_start = 0.56<br>va_cross = 0.5609<br>ts_cross = 1.257<br>force_ns = 345.2<br>precharge_ns = 146.8<br>va_v = 0.5609<br>va_droop_mv = -0.9012<br>delay_ns = 14.65<br>tail_vsd_v = 0.7234<br>open_fall_ns = 0.438<br>i_off = -8.452e-10<br>i_on = -5.748e-06<br>idd_off_na = 0.8452<br>idd_on_ua = 5.748<br>open_edges = 2<br>top = 1.437e-07..1.984<br>bottom = -0.0003105..1.98<br>still_mv = 7.92 | pass |
 | comparator | ff_hot_low | offset_mv = 0.01562<br>decide_pos_ns = 1.532<br>decide_neg_ns = 1.52<br>decide_ns = 1.532 | no row |
 | comparator | ss_cold | offset_mv = 0.01562<br>decide_pos_ns = 2.195<br>decide_neg_ns = 2.133<br>decide_ns = 2.195 | no row |
 | comparator | ss_res_low | offset_mv = 0.01562<br>decide_pos_ns = 2.195<br>decide_neg_ns = 2.133<br>decide_ns = 2.195 | no row |
@@ -128,18 +137,18 @@ At the worst point the 10 pF / 0.25 pF network is left with 0.0003 of its step. 
 | ota | ss_cold | vod_p1a = 0.09998<br>vid_p1a = 1.561e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.561e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.561e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.561e-05<br>vcm_out = 0.5488<br>vcm_outn = 0.6488<br>gain_p1_db = 76.13<br>gain_p2_db = 76.13<br>gain_db = 76.13<br>out_cm_v = 0.5988 | pass |
 | ota | ss_res_low | vod_p1a = 0.09998<br>vid_p1a = 1.561e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.561e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.561e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.561e-05<br>vcm_out = 0.5488<br>vcm_outn = 0.6488<br>gain_p1_db = 76.13<br>gain_p2_db = 76.13<br>gain_db = 76.13<br>out_cm_v = 0.5988 | pass |
 | ota | ff_res_high | vod_p1a = 0.09998<br>vid_p1a = 1.597e-05<br>vod_p1b = -0.09998<br>vid_p1b = -1.597e-05<br>vod_p2a = 0.09998<br>vid_p2a = 1.597e-05<br>vod_p2b = -0.09998<br>vid_p2b = -1.597e-05<br>vcm_out = 0.5516<br>vcm_outn = 0.6516<br>gain_p1_db = 75.93<br>gain_p2_db = 75.93<br>gain_db = 75.93<br>out_cm_v = 0.6016 | pass |
-| integ1_alone | ff_hot_low | n0 = 0.5997<br>n1 = 0.6581<br>n2 = 0.5966<br>p0 = 0.5998<br>p1 = 0.5382<br>p2 = 0.5964<br>vr = 1.2<br>vc = 0.6<br>vs = 3.052e-09<br>step_up_a_mv = 14.59<br>step_down_a_mv = -15.37<br>ratio = 0.02494..0.02496 | pass |
-| integ1_alone | ss_cold | n0 = 0.5996<br>n1 = 0.6579<br>n2 = 0.5949<br>p0 = 0.5996<br>p1 = 0.5368<br>p2 = 0.5951<br>vr = 1.2<br>vc = 0.6<br>vs = 4.664e-11<br>step_up_a_mv = 14.58<br>step_down_a_mv = -15.74<br>ratio = 0.02525..0.02526 | pass |
-| integ1_alone | ss_res_low | n0 = 0.5994<br>n1 = 0.6558<br>n2 = 0.5936<br>p0 = 0.5995<br>p1 = 0.5375<br>p2 = 0.5939<br>vr = 1.2<br>vc = 0.6<br>vs = 4.529e-11<br>step_up_a_mv = 14.09<br>step_down_a_mv = -15.54<br>ratio = 0.02468..0.0247 | pass |
-| integ1_alone | ff_res_high | n0 = 0.5991<br>n1 = 0.6559<br>n2 = 0.5914<br>p0 = 0.5992<br>p1 = 0.5349<br>p2 = 0.5917<br>vr = 1.2<br>vc = 0.6<br>vs = 4.241e-11<br>step_up_a_mv = 14.19<br>step_down_a_mv = -16.12<br>ratio = 0.02525..0.02525 | pass |
-| ota1 | ff_hot_low | pm_p1_dm = 86.77<br>gain_db = 72.58<br>pm_p1_cm = 111.2<br>pm_p2_dm = 90.79<br>pm_p2_cm = 86.32<br>pm_deg = 86.77<br>cm_pm_deg = 86.32 | pass |
-| ota1 | ss_cold | pm_p1_dm = 88.08<br>gain_db = 75.16<br>pm_p1_cm = 113.1<br>pm_p2_dm = 93.05<br>pm_p2_cm = 87.24<br>pm_deg = 88.08<br>cm_pm_deg = 87.24 | pass |
-| ota1 | ss_res_low | pm_p1_dm = 84.07<br>gain_db = 76.23<br>pm_p1_cm = 109.5<br>pm_p2_dm = 93.44<br>pm_p2_cm = 90.07<br>pm_deg = 84.07<br>cm_pm_deg = 90.07 | pass |
-| ota1 | ff_res_high | pm_p1_dm = 82.93<br>gain_db = 75.03<br>pm_p1_cm = 89.17<br>pm_p2_dm = 87.32<br>pm_p2_cm = 79.54<br>pm_deg = 82.93<br>cm_pm_deg = 79.54 | pass |
-| ota2 | ff_hot_low | pm_p1_dm = 86.71<br>gain_db = 67.41<br>pm_p1_cm = 75.86<br>pm_p2_dm = 67.85<br>pm_p2_cm = 69.12<br>pm_deg = 67.85<br>cm_pm_deg = 69.12 | pass |
-| ota2 | ss_cold | pm_p1_dm = 88.57<br>gain_db = 67.07<br>pm_p1_cm = 75.8<br>pm_p2_dm = 67.33<br>pm_p2_cm = 69.3<br>pm_deg = 67.33<br>cm_pm_deg = 69.3 | pass |
-| ota2 | ss_res_low | pm_p1_dm = 88.66<br>gain_db = 68.65<br>pm_p1_cm = 76.1<br>pm_p2_dm = 64.94<br>pm_p2_cm = 69.49<br>pm_deg = 64.94<br>cm_pm_deg = 69.49 | pass |
-| ota2 | ff_res_high | pm_p1_dm = 83.41<br>gain_db = 67.25<br>pm_p1_cm = 74.13<br>pm_p2_dm = 67.72<br>pm_p2_cm = 68.86<br>pm_deg = 67.72<br>cm_pm_deg = 68.86 | pass |
+| integ1_alone | ff_hot_low | n0 = 0.5986<br>n1 = 0.6528<br>n2 = 0.5872<br>p0 = 0.5987<br>p1 = 0.5328<br>p2 = 0.5867<br>vr = 1.2<br>vc = 0.6<br>vs = 2.99e-09<br>step_up_a_mv = 13.55<br>step_down_a_mv = -16.41<br>ratio = 0.02494..0.02497 | pass |
+| integ1_alone | ss_cold | n0 = 0.5988<br>n1 = 0.654<br>n2 = 0.5879<br>p0 = 0.5988<br>p1 = 0.5327<br>p2 = 0.5878<br>vr = 1.2<br>vc = 0.6<br>vs = 4.508e-11<br>step_up_a_mv = 13.8<br>step_down_a_mv = -16.52<br>ratio = 0.02525..0.02526 | pass |
+| integ1_alone | ss_res_low | n0 = 0.5984<br>n1 = 0.6509<br>n2 = 0.5847<br>p0 = 0.5985<br>p1 = 0.5323<br>p2 = 0.5847<br>vr = 1.2<br>vc = 0.6<br>vs = 4.333e-11<br>step_up_a_mv = 13.11<br>step_down_a_mv = -16.53<br>ratio = 0.02468..0.0247 | pass |
+| integ1_alone | ff_res_high | n0 = 0.5983<br>n1 = 0.6519<br>n2 = 0.5841<br>p0 = 0.5984<br>p1 = 0.5306<br>p2 = 0.5841<br>vr = 1.2<br>vc = 0.6<br>vs = 4.027e-11<br>step_up_a_mv = 13.38<br>step_down_a_mv = -16.93<br>ratio = 0.02525..0.02525 | pass |
+| ota1 | ff_hot_low | pm_p1_dm = 86.76<br>gain_db = 72.62<br>pm_p1_cm = 111.2<br>pm_p2_dm = 90.79<br>pm_p2_cm = 86.33<br>pm_deg = 86.76<br>cm_pm_deg = 86.33 | pass |
+| ota1 | ss_cold | pm_p1_dm = 88.09<br>gain_db = 75.16<br>pm_p1_cm = 113.3<br>pm_p2_dm = 93.05<br>pm_p2_cm = 87.2<br>pm_deg = 88.09<br>cm_pm_deg = 87.2 | pass |
+| ota1 | ss_res_low | pm_p1_dm = 83.98<br>gain_db = 76.24<br>pm_p1_cm = 109.3<br>pm_p2_dm = 93.46<br>pm_p2_cm = 90.07<br>pm_deg = 83.98<br>cm_pm_deg = 90.07 | pass |
+| ota1 | ff_res_high | pm_p1_dm = 82.93<br>gain_db = 75.03<br>pm_p1_cm = 89.07<br>pm_p2_dm = 87.32<br>pm_p2_cm = 79.55<br>pm_deg = 82.93<br>cm_pm_deg = 79.55 | pass |
+| ota2 | ff_hot_low | pm_p1_dm = 86.71<br>gain_db = 67.42<br>pm_p1_cm = 75.86<br>pm_p2_dm = 67.85<br>pm_p2_cm = 69.12<br>pm_deg = 67.85<br>cm_pm_deg = 69.12 | pass |
+| ota2 | ss_cold | pm_p1_dm = 88.53<br>gain_db = 67.06<br>pm_p1_cm = 75.77<br>pm_p2_dm = 67.32<br>pm_p2_cm = 69.29<br>pm_deg = 67.32<br>cm_pm_deg = 69.29 | pass |
+| ota2 | ss_res_low | pm_p1_dm = 88.62<br>gain_db = 68.64<br>pm_p1_cm = 76.07<br>pm_p2_dm = 64.93<br>pm_p2_cm = 69.47<br>pm_deg = 64.93<br>cm_pm_deg = 69.47 | pass |
+| ota2 | ff_res_high | pm_p1_dm = 83.41<br>gain_db = 67.25<br>pm_p1_cm = 74.12<br>pm_p2_dm = 67.72<br>pm_p2_cm = 68.86<br>pm_deg = 67.72<br>cm_pm_deg = 68.86 | pass |
 
 ## Not run
 

@@ -34,6 +34,8 @@ The modulator (`madrona`):
 | RSTN | input | VDD | active low. Shorts both integrators and holds BS at 0 |
 | TRIM5 | input | VDD | trim sign, 1 for a negative code |
 | TRIM4..TRIM0 | input | VDD | trim magnitude 0 to 31, TRIM4 the MSB |
+| ST | input | VDD | self-test enable, sampled as CLK falls, ignored while RSTN is low |
+| STDIR | input | VDD | self-test direction, sampled with ST: 0 pulls towards E1 and E4 (positive dC), 1 towards E2 and E3 |
 | E1, E3 | inout | analog | electrodes precharged to VREF in P1, dumped into SA (E1) and SB (E3) in P2 |
 | E2, E4 | inout | analog | electrodes precharged to VSS in P1, dumped into SA (E2) and SB (E4) in P2 |
 | PM | output | analog | proof mass, held at 0.6 V by the on-macro buffer |
@@ -202,6 +204,41 @@ The procedure refuses the part, and writes no code, when:
 With the code that its own readings gave at 27 C and 1.8 V, a die must hold its residual offset within
 +-15 fF at every corner (`residual_offset`). The budget is half a step (at most 6 fF), 2.5 fF between the
 model and the transistors and 5 fF of drift over supply and temperature.
+
+## Self-test
+
+With ST high the macro pulls the proof mass by a known electrostatic force, so a stuck mass, an open
+electrode or a dead channel shows in the output. No switch is added. The electrodes' precharge switches
+work in two pairs, (E1, E4) and (E2, E3). With ST low both pairs follow P1. With ST high the pulled pair
+(E1 and E4 for STDIR = 0, E2 and E3 for STDIR = 1) is precharged from the start of P1 as usual, while
+the other pair stays at the mass's potential through a force window and is precharged only in the rest
+of P1. The pulled pair's two electrodes move by +0.6 V and -0.6 V through equal capacitors, so no net
+charge reaches the mass node, and at the end of every P1 all four electrodes carry the same charge as
+with ST low. The force comes from VREF and does not move with the supply.
+
+The force window is a fixed fraction of the clock. One current charges a 0.6 pF MIM capacitor through
+P2 and a matched 0.4 pF capacitor from the start of P1, and a comparator ends the window where the
+second reaches the first's held voltage, at 2/3 of P2 plus the comparator's delay (`sttimer`). The timer
+draws no current while ST is low. ST and STDIR are sampled as CLK falls, so a window is never cut short,
+and both are cleared while RSTN is low. The first full window is in the P1 that follows the sampling
+edge.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | unit | run |
+|---|---|---|---|---|---|---|
+@SELFTEST_WINDOWS@
+
+The window moves by 2/3 of any change of P2's length and the precharge window by 5/3 of it, since P1
+shortens as P2 grows. With P2 5 % longer than half the clock the precharge window falls under 100 ns at
+ss_hot and ss_cold (`benches/sttimer.sp`, schematic), so CLK must keep its 50 % duty cycle.
+
+On the bench sensor with mechanics (2 pF an electrode at a 2 um gap, 10 N/m, 20 kHz, damping ratio
+0.7, about 2.5 fF a g) the mean force is (Tst / T) x (1/2) x 2 x (0.6 V)^2 x dC/dx towards the pulled
+side. The electrodes' bias lowers the spring by about 0.23 N/m with ST high. A tester reads R+ with
+STDIR = 0 and R- with STDIR = 1, each after 80 cycles of settling, and takes (R+ - R-) / 2.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
+|---|---|---|---|---|---|---|
+@SELFTEST_RESPONSE@
 
 ## Decimator interface and timing
 

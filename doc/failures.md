@@ -306,3 +306,35 @@ Each failure met while designing, with its cause and its fix. Newest last.
 - **A stuck output passed the trim search.** With every word at zero each code reads 0 fF, so the
   search kept every bit and ended at code 31 with a perfect final reading. Fix: the procedure fits the
   step over all its readings and refuses one outside 5 to 20 fF.
+
+## self-test
+- **The late pair's electrodes rang to the end of P1 in the simulation.** The first `stsense` run at
+  tt read the charge carried into P2 as 126.0 fC in every cycle with ST low and from 70 to 236 fC with
+  ST high. After the force window the late pair's precharge switches closed about 340 ns into P1, far
+  from the bench's breakpoints, and the trapezoidal steps of 50 ns that followed left E2 and E3
+  alternating by +-25 mV point to point until CLK fell, a numerical artifact on a 3.5 ns RC. With the
+  steps held to 5 ns the spread fell to 0.011 fC and ST high against low to -0.021 fC, at 1.29x the
+  core time; gear gave -0.018 fC with a spread of 0.65 fC at 1.13x. Fix: the self-test benches
+  (`stsense`, `selftest`) run with steps of at most 5 ns.
+- **The force window jittered by +-25 ns from cycle to cycle in the chip's benches.** The `phases`
+  bench at tt read 297 to 350 ns over ten cycles, against 348 ns on the timer alone. The whole
+  modulator's transient took 50 ns steps through the timer's ramp, and the comparator's crossing
+  fell where a step ended. With steps of at most 5 ns every cycle read 345.3 +- 0.4 ns. Fix: `phases`,
+  `stsense` and `selftest` hold their steps to 5 ns; the model's window run takes 1 ns steps.
+- **The timer's comparator took 42 ns at ss_cold in its first cut** (window 370 ns, precharge 122 ns):
+  a 1 uA tail and a standard-Vt 0.84/1 second stage, whose gate had to climb to about 0.75 V on the
+  pair's small net current after the crossing. Fix: an lvt 0.42/0.5 second stage and a 2.6 uA tail,
+  11 to 24 ns over the corners (`benches/sttimer.sp`, schematic).
+- **The window's mismatch spread was 9.8 ns sigma at tt with a 4/1 lvt pair** (20 seeds), the
+  comparator's offset against a ramp of only 1.3 mV/ns. Taking the mismatch off one device group at a
+  time gave about 6 ns from the pair and 3.5 ns from the NMOS mirror. Fix: an 8/1 pair, an lvt 2/2
+  mirror and a ramp current of 0.4 of the reference instead of 0.25: 4.3 ns sigma at tt and 7.1 ns at
+  ss_cold. A 16/2 pair gave 5.3 ns at ss_cold but a 44 ns delay, so it was not kept.
+- **The window read 360 ns at ff_hot_low against 339 ns at tt** with a standard-Vt 1/4 mirror: the
+  CB-side pair device ran in triode while VB was low, and its gate capacitance loaded CB alone. Fix:
+  the lvt 2/2 mirror; the crossing then falls 331 to 333 ns after P1 starts at all seven corners.
+- **At ss_cold the late pair's VREF side did not settle in the precharge window.** With the
+  numerical ringing gone, `stsense` at ss_cold read 1.41 fC between ST high and low (0.016 fC or less
+  at the other corners). E3's 4/0.15 pfet to VREF, its well at VDD, settled with a tau of about 26 ns
+  at -40 C and 1.62 V and left E3 0.9 mV short after 138 ns. Fix: three such devices for E1 and for
+  E3, drawn side by side in `integ1`.
