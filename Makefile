@@ -89,6 +89,12 @@ cost: netlist layout
 plots: setup
 	python3 doc/plots.py build/signoff/madrona/spec doc/img
 
+.PHONY: sens_trim
+# the sensitivity trim on transistors for one die at tt (three readings side by side); record in doc/sens_trim.md
+sens_trim: netlist layout setup
+	set -o pipefail; signoff sim benches/sens_trim.toml sens_trim_tt --corner tt --out build/sens_trim | tee build/sens_trim.out
+	python3 benches/sens_trim_tt.py --record build/sens_trim doc/sens_trim.md
+
 .PHONY: sine_cold
 # the sine at ss_cold alone and its record beside the ideal loop's (build/sine_cold.md)
 sine_cold: netlist layout setup

@@ -68,11 +68,6 @@ rs2n s2ns s2n 100
 rs2nb s2nbs s2nb 100
 rrst rsts rst 100
 rrstb rstbs rstb 100
-* the electrode pairs' precharge follows P1 with the self-test off
-rp14 p1s p14 100
-rp14b p1bs p14b 100
-rp23 p1s p23 100
-rp23b p1bs p23b 100
 
 * bench amplifiers in place of OTA1, inverting from GA to OUTN and from GB to OUTP
 vcmi cmi 0 dc {vcm}
@@ -83,8 +78,10 @@ gbmp outp cmi gb cmi 0.5m
 rob outp cmi 100meg
 clb outp vss 2p
 
+* the electrode pairs' precharge follows P1 with the self-test off. Tied to P1's own nodes: driven
+* through resistors of their own, the gear run at ff_cold stopped on a timestep too small
 xdut vdd vss vref vcm e1 e2 e3 e4 sa sb ga gb outp outn p1 p1b p2 p2b p1e p1eb
-+ s2p s2pb s2n s2nb rst rstb p14 p14b p23 p23b integ1
++ s2p s2pb s2n s2nb rst rstb p1 p1b p1 p1b integ1
 
 .control
 set num_threads=1

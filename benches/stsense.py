@@ -1,4 +1,5 @@
-"""Bench `stsense`: the charge that the electrodes carry into P2, self-test on against off, rigid sensor."""
+"""Bench `stsense`: the charge that the electrodes carry into P2, self-test on against off, and the net pull
+of the electrodes' bias, rigid sensor."""
 import os
 import sys
 
@@ -50,6 +51,13 @@ def main():
     print(f"q_off_spread_fc = {np.ptp(off):.4f}")
     print(f"q_on_spread_fc = {np.ptp(on):.4f}")
     print(f"dq_fc = {abs(on.mean() - off.mean()):.4f}")
+
+    # the net pull from the electrodes' own voltages, whole cycles from CLK rising
+    v0 = vref / 2
+    pull_off = modulator.pull_duty(path, v0, sample_times(OFF_FROM) + 1e-9 - 0.5e-6)
+    pull_on = modulator.pull_duty(path, v0, sample_times(ON_FROM) + 1e-9 - 0.5e-6)
+    print(f"pull_off = {pull_off.mean():.4f}")
+    print(f"pull_duty = {pull_on.mean():.4f}")
     return 0
 
 

@@ -4,7 +4,7 @@ export PLATFORM = sky130hd
 
 project := $(abspath $(dir $(DESIGN_CONFIG))..)
 
-export VERILOG_FILES = $(project)/rtl/sinc3.sv
+export VERILOG_FILES = $(project)/rtl/sinc3.sv $(project)/rtl/gain.sv
 export SDC_FILE = $(project)/flow/sinc3.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,7 +1,7 @@
 current_design sinc3
 
 set period 1000.0
-set inputs [get_ports {BS RSTN}]
+set inputs [get_ports {BS RSTN GAIN[*]}]
 set outputs [all_outputs]
 
 # clock
@@ -15,7 +15,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $inputs [get_po
 set_load 0.01 $outputs
 
 # RSTN is timed like BS, as an input launched on CLK, so its release gets recovery and removal checks.
-# minimum delays of 0 let either input change right at the edge.
+# GAIN is static once the tester has set it, but is timed like BS too rather than cut by an exception,
+# which costs nothing at 1 MHz and lets a code written on a CLK edge reach the next word whole.
+# minimum delays of 0 let any input change right at the edge.
 set_input_delay -clock CLK -max [expr {0.3 * $period}] $inputs
 set_input_delay -clock CLK -min 0.0 $inputs
 set_output_delay -clock CLK -max [expr {0.3 * $period}] $outputs

@@ -136,3 +136,23 @@ def carried_charge_fc(path, dc_pf, times):
     at = [np.interp(times, t, v) for v in (v1, v2, v3, v4, vm)]
     q = [ck * (vk - at[4]) for ck, vk in zip(c, at[:4])]
     return (q[0] + q[1] - q[2] - q[3]) * 1e15
+
+
+def pull_duty(path, v0, starts, period=PERIOD):
+    """Net electrostatic pull towards E1 and E4 over whole cycles, as a duty of 2 v0^2 a cycle.
+
+    ((V1^2 + V4^2) - (V2^2 + V3^2)) across the sense capacitors, integrated over each cycle from
+    starts and divided by 2 v0^2 period: the fraction of the clock for which one pair alone is biased.
+    """
+    t, (v1, v2, v3, v4, vm) = read_wrdata(path, 5)
+    starts = np.asarray(starts, dtype=float)
+    if starts.size == 0 or starts.min() < t[0] or starts.max() + period > t[-1]:
+        raise MeasError(f"{path}: the record does not span the cycles")
+    if not v0 > 0:
+        raise MeasError(f"v0 = {v0}: no bias to compare with")
+    net = (v1 - vm) ** 2 + (v4 - vm) ** 2 - (v2 - vm) ** 2 - (v3 - vm) ** 2
+    out = []
+    for a in starts:
+        grid = np.concatenate(([a], t[(t > a) & (t < a + period)], [a + period]))
+        out.append(np.trapezoid(np.interp(grid, t, net), grid) / (2 * v0 * v0 * period))
+    return np.array(out)

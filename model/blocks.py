@@ -139,8 +139,7 @@ INTEG1_DC_PF = 0.2
 # the ideal clocks of integ1_alone.sp, which the model's runs replace by the chip's phase generator:
 # its gaps, early lead and steering edges move integ1's offset by -0.5 fF at tt against ideal 2 ns edges
 IDEAL_CLOCKS = ("* phases: P1 2..490 ns", "* bench amplifiers in place of OTA1")
-CLOCK_NODES = ("p1", "p1b", "p2", "p2b", "p1e", "p1eb", "s2p", "s2pb", "s2n", "s2nb", "rst", "rstb",
-               "p14", "p14b", "p23", "p23b")
+CLOCK_NODES = ("p1", "p1b", "p2", "p2b", "p1e", "p1eb", "s2p", "s2pb", "s2n", "s2nb", "rst", "rstb")
 # a played-back clock strays from the recorded one by at most this between its points, volts
 PWL_TOL_V = 1e-3
 PWL_MIN_S = 1e-12

@@ -5,6 +5,7 @@ module sinc3 #(
     input  logic        CLK,
     input  logic        RSTN,
     input  logic        BS,
+    input  logic [9:0]  GAIN,
     output logic [21:0] DATA,
     output logic        VALID,
     output logic        OVL
@@ -58,17 +59,22 @@ module sinc3 #(
             delay1 <= '0;
             delay2 <= '0;
             delay3 <= '0;
-            DATA   <= '0;
-            VALID  <= 1'b0;
-        end else begin
-            VALID <= strobe;
-            if (strobe) begin
-                delay1 <= integ3;
-                delay2 <= comb1;
-                delay3 <= comb2;
-                DATA   <= comb3;
-            end
+        end else if (strobe) begin
+            delay1 <= integ3;
+            delay2 <= comb1;
+            delay3 <= comb2;
         end
+
+    // sensitivity trim, registered into DATA on the strobe
+    gain stage (
+        .CLK,
+        .RSTN,
+        .WORD(comb3),
+        .STROBE(strobe),
+        .GAIN,
+        .DATA,
+        .VALID
+    );
 
     // run length of identical bits, held at RUN_LIMIT + 1
     always_comb

@@ -1,4 +1,4 @@
-"""Runs the sinc3 testbench and the reset test under Icarus Verilog and prints their figures."""
+"""Runs the gain stage's testbench, the sinc3 testbench and the reset test under Icarus Verilog and prints their figures."""
 import os
 import re
 import subprocess
@@ -6,7 +6,12 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RTL = [os.path.join(ROOT, "rtl", "sinc3.sv")]
+sys.path.insert(0, ROOT)
+from meas import gain  # noqa: E402
+
+RTL = [os.path.join(ROOT, "rtl", "sinc3.sv"), os.path.join(ROOT, "rtl", "gain.sv")]
+GAIN_RTL = [os.path.join(ROOT, "rtl", "gain.sv")]
+VECTORS = "gain_vectors.hex"
 LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
 TIMEOUT = 600
 
@@ -48,24 +53,45 @@ def run(command, folder, where):
     return done.stdout + done.stderr
 
 
-def simulate(bench, names, folder, sources=RTL):
-    """Compiles sources with the bench, runs it and reads its figures."""
+def simulate(bench, names, folder, sources=RTL, arguments=()):
+    """Compiles sources with the bench, runs it in folder and reads its figures."""
     where = os.path.basename(bench)
     image = os.path.join(folder, where + ".vvp")
     run(["iverilog", "-g2012", "-o", image, *sources, bench], folder, where)
-    return read_figures(run(["vvp", "-n", image], folder, where), names, where)
+    return read_figures(run(["vvp", "-n", image, *arguments], folder, where), names, where)
+
+
+def vector_line(word, code, expected):
+    """One $readmemh line: {word[21:0], code[9:0], expected[21:0]} in 14 hex digits."""
+    packed = (word & 0x3FFFFF) << 32 | (code & 0x3FF) << 22 | (expected & 0x3FFFFF)
+    return f"{packed:014x}"
+
+
+def write_vectors(folder):
+    """Writes the reference's vectors where the gain bench reads them and returns how many."""
+    rows = gain.vectors()
+    with open(os.path.join(folder, VECTORS), "w") as out:
+        out.writelines(vector_line(*row) + "\n" for row in rows)
+    return len(rows)
 
 
 def main():
     with tempfile.TemporaryDirectory() as folder:
         try:
+            count = write_vectors(folder)
+            stage = simulate(os.path.join(ROOT, "tb", "gain_tb.sv"), ("gain_failures", "gain_words"), folder,
+                             sources=GAIN_RTL, arguments=[f"+vectors={count}"])
             check = simulate(os.path.join(ROOT, "tb", "sinc3_tb.sv"), ("failures", "words"), folder)
             reset = simulate(os.path.join(ROOT, "tb", "sinc3_reset_tb.sv"), ("edges", "unknown_outputs"), folder)
-            if check["words"] == 0 or reset["edges"] == 0:
+            if stage["gain_words"] == 0 or check["words"] == 0 or reset["edges"] == 0:
                 raise RtlError("a bench checked nothing")
-        except RtlError as e:
+            if stage["gain_words"] != count:
+                raise RtlError(f"gain_tb.sv checked {stage['gain_words']} of {count} vectors")
+        except (RtlError, OSError) as e:
             print(f"rtl: {e}", file=sys.stderr)
             return 1
+    print(f"gain_failures = {stage['gain_failures']}")
+    print(f"gain_words = {stage['gain_words']}")
     print(f"failures = {check['failures']}")
     print(f"words = {check['words']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")

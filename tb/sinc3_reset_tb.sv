@@ -7,6 +7,7 @@ module sinc3_reset_tb;
     logic        CLK = 1'b0;
     logic        RSTN;
     logic        BS;
+    logic [9:0]  GAIN = 10'h2a5;
     logic [21:0] DATA;
     logic        VALID;
     logic        OVL;

@@ -11,6 +11,7 @@ module sinc3_tb;
     logic        CLK = 1'b0;
     logic        RSTN;
     logic        BS;
+    logic [9:0]  GAIN;
     logic [21:0] DATA;
     logic        VALID;
     logic        OVL;
@@ -81,8 +82,18 @@ module sinc3_tb;
         return sum;
     endfunction
 
-    // one stream from reset, checked at every falling edge
-    task automatic stream(kind_t kind, int per_mille, int unsigned seed);
+    // the gain stage's rounding (ties away from zero) and saturation
+    function automatic longint gained(longint word, int code);
+        longint product = word * (1024 + code);
+        longint magnitude = ((product < 0 ? -product : product) + 512) / 1024;
+        longint value = product < 0 ? -magnitude : magnitude;
+        if (value > 2097151) return 2097151;
+        if (value < -2097152) return -2097152;
+        return value;
+    endfunction
+
+    // one stream from reset at one gain code, checked at every falling edge
+    task automatic stream(kind_t kind, int per_mille, int unsigned seed, int code = 0);
         bit expect_valid, expect_ovl, value;
         longint expected;
         int errors_before = data_errors + valid_errors + ovl_errors;
@@ -91,6 +102,7 @@ module sinc3_tb;
         run_left = 0;
         run_index = 0;
         run_value = 1'b1;
+        GAIN = 10'(code);
 
         @(negedge CLK) RSTN = 1'b0;
         repeat (3) @(negedge CLK) BS = next_random() % 2;
@@ -111,19 +123,20 @@ module sinc3_tb;
             expect_valid = e > 3 && (e - 3) % RATIO == 0;
             if (VALID !== expect_valid) valid_errors++;
             if (expect_valid) begin
-                expected = model_word((e - 3) / RATIO);
+                expected = gained(model_word((e - 3) / RATIO), code);
                 words++;
                 if ($signed(DATA) !== expected) data_errors++;
             end
         end
 
-        $display("%s %0d per mille: %0d errors", kind.name(), per_mille,
+        $display("%s %0d per mille, gain code %0d: %0d errors", kind.name(), per_mille, code,
                  data_errors + valid_errors + ovl_errors - errors_before);
     endtask
 
     initial begin
         RSTN = 1'b1;
         BS = 1'b0;
+        GAIN = '0;
         #1;
 
         stream(ONES, 1000, 32'h1);
@@ -133,6 +146,12 @@ module sinc3_tb;
         stream(RANDOM, 500, 32'h9e3779b9);
         stream(RANDOM, 900, 32'h7f4a7c15);
         stream(RUNS, 500, 32'h51ed270b);
+
+        // the stage in place: both saturation limits, the lowest code and a random one
+        stream(ONES, 1000, 32'h4, 511);
+        stream(ZEROS, 0, 32'h5, 511);
+        stream(RANDOM, 800, 32'h3c6ef372, -512);
+        stream(RANDOM, 350, 32'ha54ff53a, 187);
 
         if (words == 0) failures++;
         if (ovl_cycles == 0) failures++;

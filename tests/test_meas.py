@@ -408,3 +408,44 @@ def test_carried_charge_fails_on_bad_records(tmp_path):
         modulator.carried_charge_fc(path, 0.21, [1e-6])
     with pytest.raises(MeasError):
         modulator.carried_charge_fc(tmp_path / "missing.dat", 0.21, [1e-6])
+
+
+def _pull_record(path, near, far, cycles=4, period=1e-6, high_s=0.345e-6):
+    # one point every 1 ns; the given pair carries 0.6 V for the first high_s of each cycle
+    t = np.arange(0, cycles * period + 1e-12, 1e-9)
+    on = ((t % period) < high_s).astype(float) * 0.6
+    v = {k: np.zeros_like(t) for k in (1, 2, 3, 4)}
+    for k in near:
+        v[k] = on.copy()
+    for k in far:
+        v[k] = on.copy()
+    cols = []
+    for k in (1, 2, 3, 4):
+        cols += [t, 0.6 + (v[k] if k in (1, 3) else -v[k])]
+    cols += [t, np.full_like(t, 0.6)]
+    np.savetxt(path, np.column_stack(cols))
+
+
+def test_pull_duty_known_answer_and_sides(tmp_path):
+    path = tmp_path / "pull.dat"
+    _pull_record(path, (1, 4), ())
+    assert modulator.pull_duty(path, 0.6, [0.0, 1e-6]) == pytest.approx([0.345, 0.345], abs=2e-3)
+    _pull_record(path, (2, 3), ())
+    assert modulator.pull_duty(path, 0.6, [1e-6]) == pytest.approx([-0.345], abs=2e-3)
+    # one electrode on each side: the pulls cancel
+    _pull_record(path, (1, 2), ())
+    assert modulator.pull_duty(path, 0.6, [1e-6]) == pytest.approx([0.0], abs=1e-9)
+    _pull_record(path, (1, 4), (), high_s=0.2e-6)
+    assert modulator.pull_duty(path, 0.6, [2e-6]) == pytest.approx([0.2], abs=2e-3)
+
+
+def test_pull_duty_fails_on_bad_records(tmp_path):
+    path = tmp_path / "pull.dat"
+    _pull_record(path, (1, 4), ())
+    with pytest.raises(MeasError):
+        modulator.pull_duty(path, 0.6, [3.5e-6])
+    with pytest.raises(MeasError):
+        modulator.pull_duty(path, 0.0, [1e-6])
+    path.write_text("1 2 3\n")
+    with pytest.raises(MeasError):
+        modulator.pull_duty(path, 0.6, [1e-6])

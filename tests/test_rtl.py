@@ -1,5 +1,6 @@
-"""Tests of tb/rtl.py, which runs the sinc3 benches and reads their figures."""
+"""Tests of tb/rtl.py, which runs the gain stage's and the sinc3's benches and reads their figures."""
 import os
+import shutil
 import subprocess
 import sys
 
@@ -11,6 +12,8 @@ import rtl  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "tb", "rtl.py")
 NAMES = ("failures", "words")
+FIGURES = ("gain_failures", "gain_words", "failures", "words", "unknown_outputs", "edges")
+CLEAN = {"gain_failures": 0, "gain_words": 2031, "failures": 0, "words": 440, "unknown_outputs": 0, "edges": 6000}
 GOOD = "ONES 1000 per mille: 0 errors\ndata_errors = 2\nfailures = 3\nwords = 280\nbench.sv:145: $finish called\n"
 
 
@@ -74,14 +77,77 @@ def test_unreadable_bench_is_an_error_exit(monkeypatch, capsys):
     assert "failures" not in capsys.readouterr().out
 
 
-def test_nothing_checked_is_an_error_exit(monkeypatch, capsys):
-    monkeypatch.setattr(rtl, "simulate", lambda *a, **k: {"failures": 0, "words": 0, "edges": 10, "unknown_outputs": 0})
+@pytest.mark.parametrize("figures", [
+    {"gain_failures": 0, "gain_words": 2031, "failures": 0, "words": 0, "edges": 10, "unknown_outputs": 0},
+    {"gain_failures": 0, "gain_words": 0, "failures": 0, "words": 440, "edges": 10, "unknown_outputs": 0},
+    {"gain_failures": 0, "gain_words": 2030, "failures": 0, "words": 440, "edges": 10, "unknown_outputs": 0},
+])
+def test_nothing_checked_is_an_error_exit(monkeypatch, capsys, figures):
+    monkeypatch.setattr(rtl, "simulate", lambda *a, **k: figures)
     assert rtl.main() == 1
     assert capsys.readouterr().out == ""
 
 
+# gain vectors
+def test_vector_line_packs_word_code_and_answer():
+    assert rtl.vector_line(1, 0, 1) == "00000100000001"
+    assert rtl.vector_line(-1, -512, -1) == "3fffff803fffff"
+    assert rtl.vector_line(-2097152, 511, -2097152) == "2000007fe00000"
+
+
+def test_vectors_are_written_for_the_bench(tmp_path):
+    count = rtl.write_vectors(str(tmp_path))
+    lines = (tmp_path / rtl.VECTORS).read_text().splitlines()
+    assert count == len(lines) == 2031
+    assert all(len(line) == 14 and int(line, 16) < 1 << 54 for line in lines)
+
+
+def test_short_vector_file_fails_the_bench(tmp_path):
+    rtl.write_vectors(str(tmp_path))
+    path = tmp_path / rtl.VECTORS
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:100]))
+    figures = rtl.simulate(os.path.join(ROOT, "tb", "gain_tb.sv"), ("gain_failures", "gain_words"), str(tmp_path),
+                           sources=rtl.GAIN_RTL, arguments=["+vectors=200"])
+    assert figures["gain_failures"] >= 100
+
+
+def test_missing_vector_count_is_fatal(tmp_path):
+    rtl.write_vectors(str(tmp_path))
+    with pytest.raises(rtl.RtlError):
+        rtl.simulate(os.path.join(ROOT, "tb", "gain_tb.sv"), ("gain_failures", "gain_words"), str(tmp_path),
+                     sources=rtl.GAIN_RTL)
+
+
+# whole runs
 def test_decimator_passes():
     done = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr
-    figures = rtl.read_figures(done.stdout, ("failures", "words", "unknown_outputs", "edges"), "rtl.py")
-    assert figures == {"failures": 0, "words": 280, "unknown_outputs": 0, "edges": 6000}
+    assert rtl.read_figures(done.stdout, FIGURES, "rtl.py") == CLEAN
+
+
+def test_planted_truncation_is_caught(tmp_path):
+    # the patch goes into a copy of the sources, never into the product
+    for folder in ("rtl", "tb", "meas"):
+        shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    patch = os.path.join(ROOT, "tests", "faults", "gain_truncate.patch")
+    subprocess.run(["patch", "-p1", "--batch", "-i", patch], cwd=tmp_path, check=True, capture_output=True,
+                   timeout=60)
+    assert (tmp_path / "rtl" / "gain.sv").read_text() != open(os.path.join(ROOT, "rtl", "gain.sv")).read()
+
+    done = subprocess.run([sys.executable, str(tmp_path / "tb" / "rtl.py")], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    figures = rtl.read_figures(done.stdout, FIGURES, "rtl.py")
+    assert figures["gain_failures"] > 0
+    assert figures["gain_words"] == CLEAN["gain_words"]
+
+
+def test_read_by_yosys_read_slang(tmp_path):
+    # yosys's own read_slang, without -m slang, as the flow reads the sources
+    sources = " ".join(rtl.RTL)
+    script = (f"read_slang {sources}; hierarchy -check -top sinc3; proc; check -assert; "
+              f"select -assert-none t:$dlatch t:$sr; "
+              f"select -assert-count 1 w:GAIN i:GAIN %i; select -assert-count 1 w:DATA o:DATA %i")
+    done = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr

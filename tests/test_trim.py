@@ -83,6 +83,7 @@ def test_words_refuse_garbled_bits():
 RTL_BENCH = """`timescale 1ns / 1ps
 module words_tb;
     logic CLK = 1'b0, RSTN, BS;
+    logic [9:0] GAIN = 10'd0;
     logic [21:0] DATA;
     logic VALID, OVL;
     logic bits [0:%(n)d];
@@ -114,7 +115,8 @@ def test_words_match_the_rtl(tmp_path):
     (tmp_path / "words_tb.sv").write_text(RTL_BENCH % {"n": bits.size - 1})
     image = str(tmp_path / "words.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", image, os.path.join(ROOT, "rtl", "sinc3.sv"),
-                    str(tmp_path / "words_tb.sv")], check=True, capture_output=True, timeout=300)
+                    os.path.join(ROOT, "rtl", "gain.sv"), str(tmp_path / "words_tb.sv")], check=True,
+                   capture_output=True, timeout=300)
     done = subprocess.run(["vvp", "-n", image], cwd=tmp_path, check=True, capture_output=True,
                           text=True, timeout=300)
     rtl = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("word ")]

@@ -48,7 +48,8 @@ The decimator (`sinc3`), placed in the chip's logic:
 | CLK | input | CLK | the modulator's clock |
 | RSTN | input | CLK | asynchronous reset, active low |
 | BS | input | CLK | the modulator's bitstream, sampled on the rising edge |
-| DATA[21:0] | output | CLK | output word, two's complement |
+| GAIN[9:0] | input | CLK | sensitivity trim code G, two's complement (-512 to +511) |
+| DATA[21:0] | output | CLK | output word, two's complement: the sinc3 word times 1 + G/1024, rounded to nearest with ties away from zero and saturated at -2^21 and 2^21 - 1 |
 | VALID | output | CLK | high for one cycle when DATA takes a new word |
 | OVL | output | CLK | high while the current run of identical bits is longer than 64 |
 
@@ -205,6 +206,37 @@ With the code that its own readings gave at 27 C and 1.8 V, a die must hold its 
 +-15 fF at every corner (`residual_offset`). The budget is half a step (at most 6 fF), 2.5 fF between the
 model and the transistors and 5 fF of drift over supply and temperature.
 
+## Sensitivity trim
+
+The output's gain moves with the feedback MIM (static gain 0.84 to 1.09 over the corners) and, in the
+product, with the sensor's own sensitivity. Both are pure gain errors, so the trim is digital. The
+decimator multiplies each word by 1 + G/1024 with the signed 10-bit code GAIN[9:0] (-512 to +511, steps
+of 0.098 %, range -50 % to +49.9 %), rounds to nearest with ties away from zero and saturates at the
+22-bit limits. The target is 4,000,000 LSB a nominal pF, which a nominal die with a nominal sensor
+reaches at G = 25.
+
+The tester runs the procedure after the offset trim, at 27 C and 1.8 V with GAIN = 0 (`trim/sensitivity.py`):
+
+1. Read the output with the known stimulus +0.25 pF times the sensor factor s applied, then with
+   -0.25 pF times s. Each reading is taken as the offset trim's readings are.
+2. Take S, the words per nominal pF of stimulus, from the two readings, and G = round(1024 (T / S - 1))
+   with T = 4,000,000.
+3. Write G and read the + stimulus once more. The confirming reading must lie within half a code and the
+   modulator's noise of T.
+
+The procedure refuses the part, and writes no code, when a reading is garbled (as in the offset trim),
+when the readings are in the wrong order or of the wrong sign, when their difference is below a quarter
+of the expected one (a stuck mass or an open electrode), when the code falls outside -512 to +511, and
+when the confirming reading misses its tolerance. It never clamps a code.
+
+The trimmed range is the loop's stable input divided by the largest sensor factor: about +-0.30
+nominal pF on a cap-low die with s = 1.15. A stimulus beyond it reads as overloaded (OVL) or as a
+saturated word, never as a wrong word within the range (`sensitivity_range`).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
+|---|---|---|---|---|---|---|
+@SENS_TRIM@
+
 ## Self-test
 
 With ST high the macro pulls the proof mass by a known electrostatic force, so a stuck mass, an open
@@ -267,6 +299,11 @@ cap-low die, where the runs within the stable range are longest. DATA keeps its 
 and OVL resets nothing. Recovery from an overload is left to the loop itself and is judged by
 `overload_recovery`.
 
+The sensitivity trim multiplies each word by 1 + G/1024 in one registered multiply that stands in
+place of the output register, so DATA and VALID keep the timing above. GAIN is timed as an input
+launched on CLK. A code set on one edge of CLK applies from the next word on. At G = 0 DATA is the
+sinc3 word itself.
+
 ## Power-up and reset
 
 The macro has no power-on reset and no enable. RSTN must be low while VDD and VREF rise, and the TRIM
@@ -288,7 +325,7 @@ are drawn. The other cells exist as schematics only.
 
 | cell | area | devices |
 |---|---|---|
-| `integ1` | 91,768 um^2 | 86 |
+| `integ1` | 92,308 um^2 | 90 |
 | `ota` | 15,093 um^2 | 62 |
 
 In `integ1`, Cint1 (ten 1 pF units a side) and Ch (eight a side) share one common-centroid array inside
