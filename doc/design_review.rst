@@ -164,7 +164,8 @@ README's table of results, each with the run that made it.
      - The model solves the plates' own equation, which holds the electrostatic stiffness (about
        0.23 N/m with ST on), and prints the response at every corner. The trimmed range is stated
        with the sensitivity trim.
-     - ``selftest_model_response`` (every corner) and ``selftest_model_agreement`` (tt)
+     - ``selftest_model_response`` (every corner) and ``selftest_model_agreement`` (tt); the
+       trimmed range by ``sens_trim`` (``range_pf``) and the ``sensitivity_range`` row (every corner)
    * - S1
      - A start-up bench that times each current against its own final value passes a dead bias; a
        10 us ramp kicks a start-up circuit that a 2 ms ramp does not.
@@ -186,3 +187,13 @@ README's table of results, each with the run that made it.
      - Capacitors as R3 (0.137 V a side at 0.4 pF).
      - ``swing_v2`` row; the model clips v1 and v2 at OTA1's and OTA2's swing from their block
        runs (``model`` bench)
+
+The third reading also checked the sensitivity trim's numbers and found them sound. Each stays covered
+by a test or a row:
+
+- The gain code's step (0.098 %) and range (-50 % to +49.9 %), and rounding to the nearest code, which
+  leaves at most 0.05 %, so 0.2 % after trim is reachable: ``sensitivity_trim`` (model, every corner,
+  sensor factors 0.85, 1 and 1.15) and tests/test_sensitivity.py.
+- G = 25 at nominal gain and sensitivity: tests/test_sensitivity.py.
+- The 22-bit limit lies beyond the trimmed range, and a word beyond it saturates rather than wraps:
+  ``decimator_gain`` (the gain stage's bench, both limits) and ``sensitivity_range``.

@@ -33,11 +33,16 @@ of P1, so the mass is pulled towards the first pair and the output moves by abou
 sensor with mechanics. What is sensed at the end of P1 is unchanged. The datasheet's "Self-test"
 section gives the pins, the timing and the response at each corner.
 
+A sensitivity trim after the decimator multiplies each word by 1 + G/1024 (signed 10-bit GAIN), so that
+every die reads 4,000,000 LSB a nominal pF whatever its feedback capacitors and its sensor's
+sensitivity. The tester sets G from two known stimuli after the offset trim (datasheet, "Sensitivity
+trim").
+
 ## Results
 
 The table is printed by `python3 doc/results_table.py build/signoff/madrona/spec/values.csv` from
-run CI: `.ci/run` in a fresh clone of commit fd8d899 with an empty HOME, on 8 cores of this machine
-(2710 s wall time). Every transistor figure comes from the whole modulator with the **extracted core**
+run CI: `.ci/run` in a fresh clone of commit 2f7c099 with an empty HOME, on 8 cores of this machine
+(2965 s wall time; three ngspice runs of another job shared the machine for its first minutes). Every transistor figure comes from the whole modulator with the **extracted core**
 (`ota` and `integ1` from their layouts, capacitance only) and every other cell from its schematic;
 `sndr`, `dynamic_range` and `trim_convergence` come from the **model** (the loop's equations with the
 corner's block parameters), and `noise` is an **estimate** from .noise of each clock phase (ngspice has
@@ -47,60 +52,79 @@ res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `supply_current` | <= 700 uA | 359.5 |  |  |  |
-| `sine_tracking` | <= 0.5 % of FS | 0.0934 |  |  |  |
-| `residual_offset` | -15 .. 15 fF | 0 | 4.735 | 2.841 | -0.947 |
-| `offset_untrimmed` | -20 .. 20 fF | -2.123 .. 0.4182 |  |  |  |
-| `linearity` | <= 0.5 % of FS | 0.0061 | 0.0606 | 0.0969 | 0.0242 |
-| `ota1_gain` | >= 66 dB | 75.75 | 73.92 | 75.14 | 75.96 |
-| `ota1_phase_margin` | >= 60 deg | 85.02 | 87.47 | 88.2 | 81.33 |
-| `noise` | <= 100 aF rms | 80.11 | 85.09 | 62.73 | 75.26 |
-| `sndr` | >= 64 dB | 72.31 | 71.81 | 74.46 | 71.85 |
-| `dynamic_range` | >= 74 dB | 73.32 | 72.81 | 75.44 | 73.87 |
-| `model_agreement` | <= 0.5 % of FS | 0.4239 | 0.0606 | 0.5451 | 0.4482 |
+| `supply_current` | <= 700 uA | 359.6 |  |  |  |
+| `sine_tracking` | <= 0.5 % of FS | 0.0669 |  |  |  |
+| `residual_offset` | -15 .. 15 fF | 0 | 2.841 | 2.841 | -2.841 |
+| `offset_untrimmed` | -20 .. 20 fF | -3.692 .. 0.3779 |  |  |  |
+| `linearity` | <= 0.5 % of FS | 0.0061 | 0.0666 | 0.0242 | 0.0484 |
+| `ota1_gain` | >= 66 dB | 75.76 | 73.96 | 75.16 | 75.95 |
+| `ota1_phase_margin` | >= 60 deg | 85 | 87.41 | 88.09 | 81.33 |
+| `noise` | <= 100 aF rms | 79.98 | 84.97 | 62.59 | 75.12 |
+| `sndr` | >= 64 dB | 72.33 | 71.81 | 74.49 | 71.8 |
+| `dynamic_range` | >= 74 dB | 73.35 | 72.79 | 75.45 | 73.87 |
+| `model_agreement` | <= 0.5 % of FS | 0.436 | 0.1817 | 0.5208 | 0.4603 |
 | `trim_convergence` | <= 1 steps | 0 | 0 | 0 | 0 |
-| `gain` | 0.8 .. 1.2 | 0.956 | 0.844 | 0.8445 | 1.088 |
-| `ota1_cm_phase_margin` | >= 60 deg | 83.56 | 90.74 | 87.19 | 80.52 |
+| `gain` | 0.8 .. 1.2 | 0.9563 | 0.8439 | 0.844 | 1.087 |
+| `ota1_cm_phase_margin` | >= 60 deg | 83.58 | 90.77 | 87.2 | 80.52 |
 | `ota2_phase_margin` | >= 60 deg | 67.3 | 67.7 | 67.32 | 65.64 |
-| `ota2_cm_phase_margin` | >= 60 deg | 68.91 | 69.06 | 69.3 | 68.73 |
+| `ota2_cm_phase_margin` | >= 60 deg | 68.91 | 69.03 | 69.29 | 68.73 |
 | `vcm_phase_margin` | >= 60 deg | 90.04 | 90.08 | 89.99 | 90.04 |
 | `bias_startup` | <= 20 us | 0 | 0 | 0.925 | 0 |
 | `decimator_bench` | <= 0 | 0 |  |  |  |
 | `decimator_reset` | <= 0 | 0 |  |  |  |
 | `decimator_routed` | <= 0 | 0 |  |  |  |
-| `decimator_setup` | >= 0 ns | 690.9 |  |  |  |
-| `decimator_hold` | >= 0 ns | 0.1822 |  |  |  |
-| `phases_gap` | >= 5 ns | 10.06 | 14.2 | 13.56 | 5.37 |
-| `phases_lead` | >= 1 ns | 2.26 | 3.23 | 4.01 | 1.42 |
-| `phases_window` | >= 5 ns | 8.56 | 12.77 | 12.09 | 5.76 |
+| `decimator_setup` | >= 0 ns | 677 |  |  |  |
+| `decimator_hold` | >= 0 ns | 0.2338 |  |  |  |
+| `selftest_model_response` | 35 .. 70 fF | 48.56 | 43.27 | 43.03 | 55.17 |
+| `selftest_response` | 35 .. 70 fF | 48.56 |  |  |  |
+| `selftest_model_agreement` | <= 10 % | 0 |  |  |  |
+| `selftest_sensing` | <= 0.3 fC | 0.0042 | 0.0135 | 0.002 | 0.0036 |
+| `selftest_pull` | 0.25 .. 0.4 of the clock | 0.3456 | 0.349 | 0.3474 | 0.3446 |
+| `sensitivity_trim` | <= 0.2 % | 0.0242 | 0.1719 | 0.0268 | 0.1985 |
+| `sensitivity_range` | <= 0 readings | 0 | 0 | 0 | 0 |
+| `phases_gap` | >= 5 ns | 9.83 | 14.17 | 13.32 | 5.6 |
+| `phases_lead` | >= 1 ns | 2.45 | 3.33 | 4.14 | 1.66 |
+| `phases_window` | >= 5 ns | 8.65 | 12.81 | 12.09 | 5.57 |
+| `selftest_window_short` | >= 250 ns | 344.1 | 346.7 | 346 | 344.8 |
+| `selftest_window_long` | <= 400 ns | 345.2 | 349.6 | 346.1 | 345.9 |
+| `selftest_precharge` | >= 100 ns | 144 | 134.8 | 139.2 | 148.1 |
+| `selftest_timer_edges` | 2 .. 2 edges | 2 | 2 | 2 | 2 |
 | `startup_slow_ramp` | <= 20 us | 0 | 0 | 0 | 0 |
 | `startup_live_match` | <= 5 % | 0.0007234 | 0.0003273 | 0.00678 | 0.0001823 |
-| `swing_v1` | <= 0.15 V a side | 0.0358 |  |  | 0.033 |
-| `swing_v2` | <= 0.15 V a side | 0.0768 |  |  | 0.0849 |
+| `swing_v1` | <= 0.15 V a side | 0.0355 |  |  | 0.0324 |
+| `swing_v2` | <= 0.15 V a side | 0.0806 |  |  | 0.083 |
 | `comparator_decided` | <= 0 cycles | 0 | 0 | 0 | 0 |
-| `comparator_kept` | <= 0 changes | 0 | 0 | 0 | 1 |
-| `overload_recovery` | <= 200 cycles |  |  |  | 72.93 |
+| `comparator_kept` | <= 0 changes | 0 | 0 | 0 | 0 |
+| `overload_recovery` | <= 200 cycles |  |  |  | 71.93 |
 | `trim_dnl` | -2.5 .. 2.5 fF | -0.3671 .. 0.4285 |  |  |  |
+| `decimator_gain` | <= 0 words | 0 |  |  |  |
 
 Notes on the figures of run CI:
-- Simulation budget, as `benches/coretime.py` printed it in run CI: 7044 whole-modulator cycles
-  in 64 runs (at most 9,000), 384 ngspice runs, 254.5 core-minutes; longest chain: sine at tt, 1195 cycles, started 1 s after the first run;
-  runs at once: at most 8 on 8 cores; ff_cold against tt a cycle: 0.74. `make cost` (doc/cost.md) records the cost
-  a cycle against the circuit of ba3f904 side by side: 2.22x less at tt and 6.28x less at ff_cold.
-- Run CI ended SIGNOFF FAIL for `madrona` on two rows, which now stand in `signoff/pending`:
-  `model_agreement` missed at ss_cold (0.5451 % of FS against 0.5 %; met at the other corners) and
-  `comparator_kept` (one change of Y at ff_cold while the decision window was shut, taken for a
-  numerical artifact of the bench). CI's solver settings read -0.25 pF about 1.1 fF under a converged
-  reference (doc/failures.md). `make cost` ran beside run CI on the same machine, so its wall time and
-  core-minutes are inflated; the budget counts cycles.
+- Simulation budget, as `benches/coretime.py` printed it in run CI: 7902 whole-modulator cycles
+  in 73 runs (at most 9,000), 446 ngspice runs, 233.6 core-minutes; longest chain: sine at tt, 1195
+  cycles, started 2 s after the first run; runs at once: at most 8 on 8 cores; ff_cold against tt a
+  cycle: 0.63. `make cost` (doc/cost.md, run on 0a1fe98's tree) records the cost a cycle against the
+  circuit of ba3f904 side by side: 2.22x less at tt and 6.28x less at ff_cold.
+- Run CI ended SIGNOFF OPEN for `madrona`: only `model_agreement` missed, at ss_cold (0.5208 % of FS
+  against 0.5 %; met at the other corners), and it stands in `signoff/pending` with its three recorded
+  attempts. `integ1` and `ota` ended SIGNOFF PASS.
 - `dynamic_range` is a stretch row and stays unmet at three corners (`signoff/pending`).
-- The offset bench prints each seed's OTA1 input offset beside the modulator's: OTA1's offset spans
-  -1.37 .. +2.06 mV over the 20 seeds while the modulator reads -1.89 .. 0 fF (77-cycle records, steps of
-  0.95 fF), so the autozero's cancellation shows seed by seed.
-- The three planted faults are caught (`signoff run`, faults check); the integ2 slip drops the model's
-  SNDR to 43.97 dB at tt (`signoff sim` of a patched copy).
-- Crossings (`make crossings`, doc/crossings.md): every block's shortest bench meets its rows at the four
-  crossings.
+- Self-test rows: `selftest_response` and `selftest_model_agreement` come from one 421-cycle transient
+  on the bench sensor with mechanics at tt (extracted core); the model's prediction from this corner's
+  force windows read the same 48.56 fF, since both readings fall on the 2 x 64 window's 0.24 fF grid.
+  `selftest_model_response` is the model's at every corner, and the window rows come from `phases`
+  (whole modulator) and `sttimer` (the timer alone), schematic.
+- Sensitivity rows come from the model (`sens_trim`), trimmed at 27 C and 1.8 V and held at the
+  corner, for sensor factors 0.85, 1 and 1.15; the trimmed range on the cap-low die (ff_cold) is
+  0.3211 nominal pF. The same procedure on transistors (`make sens_trim`) has not been run to its end.
+- The offset bench prints each seed's OTA1 input offset beside the modulator's, so the autozero's
+  cancellation shows seed by seed.
+- Six planted faults are caught (`signoff run`, faults checks): the integ2 slip, the start-up gate, the
+  sinc3 comb delay, the crossed electrode pairs (by `selftest_pull`) and the gain stage's truncation
+  in `madrona`, and the integ1 steering slip in `integ1`.
+- Crossings (`make crossings`, doc/crossings.md, run on the working tree before commit a88c01a, before
+  the E1 and E3 precharge switches were widened): every block's shortest bench, the timer and the
+  self-test windows included, meets its rows at the four crossings.
 
 ## Drawn cells
 
@@ -156,11 +180,11 @@ crossings (doc/crossings.md).
 | `cells/*.sch`, `cells/*.sym` | the leaf cells in xschem: `ota`, `integ1`, `trim`, `integ2`, `comparator`, `phases`, `sttimer`, `bias`, `vcm`; sizes and their reasons beside each device; `cells/gen/` writes `phases`, `sttimer` and `trim` from device lists |
 | `spice/madrona.spice` | the whole modulator above the leaves (hand-written SPICE) |
 | `layout/*.tcl` | Magic scripts that draw `ota` and `integ1` from the kit's device generators into `build/layout/` (`make layout`); `layout/png.py` makes `doc/img/*.png` from their GDS (`make png`) |
-| `rtl/sinc3.sv`, `tb/` | the sinc3 decimator by 125 (SystemVerilog), its self-checking testbench and reset test under Icarus Verilog, run by `tb/rtl.py` (`make rtl`) |
+| `rtl/sinc3.sv`, `rtl/gain.sv`, `tb/` | the sinc3 decimator by 125 and its sensitivity gain stage (SystemVerilog), their self-checking testbenches and reset test under Icarus Verilog, run by `tb/rtl.py` (`make rtl`) |
 | `flow/` | the decimator through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate): `flow/run.py` prints its violations and slacks |
 | `benches/` | ngspice decks and the scripts of command benches; `benches/lib/` holds the bench sensor and the bench around the chip; `benches/coretime.py` sums each bench's core time |
 | `model/` | the model of the loop (`loop.py`, the integrators' equations in the circuit's charges and voltages) its block simulations at a corner (`blocks.py`) and the self-test's pull on the bench sensor (`mechanics.py`) |
-| `trim/` | the offset-trim procedure a tester runs at 27 C and 1.8 V on the decimated zero-g output |
+| `trim/` | the procedures a tester runs at 27 C and 1.8 V on the decimated output: the offset trim (`procedure.py`) and then the sensitivity trim (`sensitivity.py`) |
 | `meas/` | measurement code (bitstream, sinc2 mean, static line, sine fit, loop gain, noise sum, current, spectrum and SNDR, the decimator's integer words) |
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (deliberate test bugs) |
 | `signoff/` | `madrona.toml` (benches, cells, faults, own rows), `madrona.limits.toml` (the locked specification), `ota.toml` and `integ1.toml` (the drawn cells alone: DRC, LVS, extraction, one row each, and the planted layout fault), `pending` |

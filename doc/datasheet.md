@@ -97,7 +97,7 @@ the imbalance read, so a positive code cancels a positive offset. The step follo
 ## Results
 
 Every row of the specification and the project's own rows, from run CI: `.ci/run` in a fresh clone of
-commit fd8d899, table printed by `python3 doc/results_table.py` from its `spec/values.csv`. Every
+commit 2f7c099, table printed by `python3 doc/results_table.py` from its `spec/values.csv`. Every
 transistor figure is of the whole modulator with the core (`ota` and `integ1`) simulated from its layout
 extraction (capacitance only) and every other cell from its schematic. `sndr`, `dynamic_range` and
 `trim_convergence` come from the model with the corner's block parameters. An empty cell is a corner at
@@ -105,40 +105,52 @@ which the row is not judged. The decimator rows have no corner and stand under t
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `supply_current` | <= 700 uA | 359.5 |  |  |  |
-| `sine_tracking` | <= 0.5 % of FS | 0.0934 |  |  |  |
-| `residual_offset` | -15 .. 15 fF | 0 | 4.735 | 2.841 | -0.947 |
-| `offset_untrimmed` | -20 .. 20 fF | -2.123 .. 0.4182 |  |  |  |
-| `linearity` | <= 0.5 % of FS | 0.0061 | 0.0606 | 0.0969 | 0.0242 |
-| `ota1_gain` | >= 66 dB | 75.75 | 73.92 | 75.14 | 75.96 |
-| `ota1_phase_margin` | >= 60 deg | 85.02 | 87.47 | 88.2 | 81.33 |
-| `noise` | <= 100 aF rms | 80.11 | 85.09 | 62.73 | 75.26 |
-| `sndr` | >= 64 dB | 72.31 | 71.81 | 74.46 | 71.85 |
-| `dynamic_range` | >= 74 dB | 73.32 | 72.81 | 75.44 | 73.87 |
-| `model_agreement` | <= 0.5 % of FS | 0.4239 | 0.0606 | 0.5451 | 0.4482 |
+| `supply_current` | <= 700 uA | 359.6 |  |  |  |
+| `sine_tracking` | <= 0.5 % of FS | 0.0669 |  |  |  |
+| `residual_offset` | -15 .. 15 fF | 0 | 2.841 | 2.841 | -2.841 |
+| `offset_untrimmed` | -20 .. 20 fF | -3.692 .. 0.3779 |  |  |  |
+| `linearity` | <= 0.5 % of FS | 0.0061 | 0.0666 | 0.0242 | 0.0484 |
+| `ota1_gain` | >= 66 dB | 75.76 | 73.96 | 75.16 | 75.95 |
+| `ota1_phase_margin` | >= 60 deg | 85 | 87.41 | 88.09 | 81.33 |
+| `noise` | <= 100 aF rms | 79.98 | 84.97 | 62.59 | 75.12 |
+| `sndr` | >= 64 dB | 72.33 | 71.81 | 74.49 | 71.8 |
+| `dynamic_range` | >= 74 dB | 73.35 | 72.79 | 75.45 | 73.87 |
+| `model_agreement` | <= 0.5 % of FS | 0.436 | 0.1817 | 0.5208 | 0.4603 |
 | `trim_convergence` | <= 1 steps | 0 | 0 | 0 | 0 |
-| `gain` | 0.8 .. 1.2 | 0.956 | 0.844 | 0.8445 | 1.088 |
-| `ota1_cm_phase_margin` | >= 60 deg | 83.56 | 90.74 | 87.19 | 80.52 |
+| `gain` | 0.8 .. 1.2 | 0.9563 | 0.8439 | 0.844 | 1.087 |
+| `ota1_cm_phase_margin` | >= 60 deg | 83.58 | 90.77 | 87.2 | 80.52 |
 | `ota2_phase_margin` | >= 60 deg | 67.3 | 67.7 | 67.32 | 65.64 |
-| `ota2_cm_phase_margin` | >= 60 deg | 68.91 | 69.06 | 69.3 | 68.73 |
+| `ota2_cm_phase_margin` | >= 60 deg | 68.91 | 69.03 | 69.29 | 68.73 |
 | `vcm_phase_margin` | >= 60 deg | 90.04 | 90.08 | 89.99 | 90.04 |
 | `bias_startup` | <= 20 us | 0 | 0 | 0.925 | 0 |
 | `decimator_bench` | <= 0 | 0 |  |  |  |
 | `decimator_reset` | <= 0 | 0 |  |  |  |
 | `decimator_routed` | <= 0 | 0 |  |  |  |
-| `decimator_setup` | >= 0 ns | 690.9 |  |  |  |
-| `decimator_hold` | >= 0 ns | 0.1822 |  |  |  |
-| `phases_gap` | >= 5 ns | 10.06 | 14.2 | 13.56 | 5.37 |
-| `phases_lead` | >= 1 ns | 2.26 | 3.23 | 4.01 | 1.42 |
-| `phases_window` | >= 5 ns | 8.56 | 12.77 | 12.09 | 5.76 |
+| `decimator_setup` | >= 0 ns | 677 |  |  |  |
+| `decimator_hold` | >= 0 ns | 0.2338 |  |  |  |
+| `selftest_model_response` | 35 .. 70 fF | 48.56 | 43.27 | 43.03 | 55.17 |
+| `selftest_response` | 35 .. 70 fF | 48.56 |  |  |  |
+| `selftest_model_agreement` | <= 10 % | 0 |  |  |  |
+| `selftest_sensing` | <= 0.3 fC | 0.0042 | 0.0135 | 0.002 | 0.0036 |
+| `selftest_pull` | 0.25 .. 0.4 of the clock | 0.3456 | 0.349 | 0.3474 | 0.3446 |
+| `sensitivity_trim` | <= 0.2 % | 0.0242 | 0.1719 | 0.0268 | 0.1985 |
+| `sensitivity_range` | <= 0 readings | 0 | 0 | 0 | 0 |
+| `phases_gap` | >= 5 ns | 9.83 | 14.17 | 13.32 | 5.6 |
+| `phases_lead` | >= 1 ns | 2.45 | 3.33 | 4.14 | 1.66 |
+| `phases_window` | >= 5 ns | 8.65 | 12.81 | 12.09 | 5.57 |
+| `selftest_window_short` | >= 250 ns | 344.1 | 346.7 | 346 | 344.8 |
+| `selftest_window_long` | <= 400 ns | 345.2 | 349.6 | 346.1 | 345.9 |
+| `selftest_precharge` | >= 100 ns | 144 | 134.8 | 139.2 | 148.1 |
+| `selftest_timer_edges` | 2 .. 2 edges | 2 | 2 | 2 | 2 |
 | `startup_slow_ramp` | <= 20 us | 0 | 0 | 0 | 0 |
 | `startup_live_match` | <= 5 % | 0.0007234 | 0.0003273 | 0.00678 | 0.0001823 |
-| `swing_v1` | <= 0.15 V a side | 0.0358 |  |  | 0.033 |
-| `swing_v2` | <= 0.15 V a side | 0.0768 |  |  | 0.0849 |
+| `swing_v1` | <= 0.15 V a side | 0.0355 |  |  | 0.0324 |
+| `swing_v2` | <= 0.15 V a side | 0.0806 |  |  | 0.083 |
 | `comparator_decided` | <= 0 cycles | 0 | 0 | 0 | 0 |
-| `comparator_kept` | <= 0 changes | 0 | 0 | 0 | 1 |
-| `overload_recovery` | <= 200 cycles |  |  |  | 72.93 |
+| `comparator_kept` | <= 0 changes | 0 | 0 | 0 | 0 |
+| `overload_recovery` | <= 200 cycles |  |  |  | 71.93 |
 | `trim_dnl` | -2.5 .. 2.5 fF | -0.3671 .. 0.4285 |  |  |  |
+| `decimator_gain` | <= 0 words | 0 |  |  |  |
 
 (1) `residual_offset`: the code comes from the trim procedure below, run on the model of each corner's
 die at 27 C and 1.8 V, and is held on transistors at the corner with +0.21 pF applied.
@@ -235,7 +247,9 @@ saturated word, never as a wrong word within the range (`sensitivity_range`).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-@SENS_TRIM@
+| sensitivity error after trim, worst of s = 0.85, 1, 1.15 | 0.024 | 0.172 | 0.027 | 0.199 | 0.2 % | `sens_trim`, CI of 2f7c099, model |
+| code G for s = 1 | 77 | 222 | 222 | -57 | -512 to +511 | as above |
+| trimmed range (stable input / 1.15) | 0.365 | 0.413 | 0.413 | 0.321 | nominal pF | as above |
 
 ## Self-test
 
@@ -257,7 +271,11 @@ edge.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | run |
 |---|---|---|---|---|---|---|
-@SELFTEST_WINDOWS@
+| force window, STDIR = 0 or 1, shorter | 344.1 | 346.7 | 346.0 | 344.8 | ns | `phases`, CI of 2f7c099, schematic |
+| force window, longer | 345.2 | 349.6 | 346.1 | 345.9 | ns | as above |
+| precharge window left to the late pair | 144.0 | 134.8 | 139.2 | 148.1 | ns | as above |
+| net pull, share of the clock | 0.3456 | 0.3490 | 0.3474 | 0.3446 | | `stsense`, CI of 2f7c099, extracted core |
+| charge into P2, ST high against low | 0.0042 | 0.0135 | 0.0020 | 0.0036 | fC | as above, at +0.21 pF and trim code 21 |
 
 The window moves by 2/3 of any change of P2's length and the precharge window by 5/3 of it, since P1
 shortens as P2 grows. With P2 5 % longer than half the clock the precharge window falls under 100 ns at
@@ -270,7 +288,8 @@ STDIR = 0 and R- with STDIR = 1, each after 80 cycles of settling, and takes (R+
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-@SELFTEST_RESPONSE@
+| response (R+ - R-) / 2, transistors | 48.56 | | | | 35 to 70 fF | `selftest`, CI of 2f7c099, extracted core |
+| response, model from this corner's windows | 48.56 | 43.27 | 43.03 | 55.17 | 35 to 70 fF | `model`, CI of 2f7c099, model |
 
 ## Decimator interface and timing
 

@@ -338,3 +338,13 @@ Each failure met while designing, with its cause and its fix. Newest last.
   at the other corners). E3's 4/0.15 pfet to VREF, its well at VDD, settled with a tau of about 26 ns
   at -40 C and 1.62 V and left E3 0.9 mV short after 138 ns. Fix: three such devices for E1 and for
   E3, drawn side by side in `integ1`.
+- **The planted pair slip cost 20 minutes of CI on its own.** Caught by `selftest_response`, the fault
+  reran the 421-cycle transient on the sensor with mechanics after every other run (CI run of a88c01a,
+  faults check 1244 s, CI 3823 s). Fix: `stsense` also prints the electrodes' net pull (their squared
+  voltages against the mass's, integrated over a cycle), a row of its own (`selftest_pull`, 0.3456 of
+  the clock at tt against 0.345 for the force window); the slip reads -0.006 there and reruns 54
+  cycles a corner.
+- **integ1 alone stopped on a timestep too small at ff_cold** once the electrode pairs' gates were
+  driven through resistors of their own (`signoff run signoff/integ1.toml`, CI run of a88c01a), in a
+  gear run at reltol 1e-6; the same cell with the pair gates tied to P1's nodes ran. The bench ties them
+  to P1 and P1B, which is what the chip does with ST low.
