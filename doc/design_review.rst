@@ -166,6 +166,12 @@ README's table of results, each with the run that made it.
        with the sensitivity trim.
      - ``selftest_model_response`` (every corner) and ``selftest_model_agreement`` (tt); the
        trimmed range by ``sens_trim`` (``range_pf``) and the ``sensitivity_range`` row (every corner)
+   * - N1
+     - The noise estimate took each electrode pin's voltage times 3.5 pF and read 102.7 aF at ff,
+       125 C.
+     - medium
+     - The sampled charges are read through the pins and Cfb1's units, differentially.
+     - ``noise_fast_hot`` row; tests/test_noise.py
    * - S1
      - A start-up bench that times each current against its own final value passes a dead bias; a
        10 us ramp kicks a start-up circuit that a 2 ms ramp does not.

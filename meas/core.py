@@ -193,6 +193,18 @@ def noise_rms(f, density, f_lo, fs=None, f_hi=None):
     return float(math.sqrt(area))
 
 
+def charge_rms(f, current_density, f_lo, f_hi=None):
+    """rms of the charge that a current noise density (A per root hertz) moves, from f_lo up (to f_hi).
+
+    A charge is the current's integral, so its density is the current's over 2 pi f.
+    """
+    f = _finite("frequency", f)
+    current_density = _finite("density", current_density)
+    if f.shape != current_density.shape or f.size < 2 or f[0] <= 0:
+        raise MeasError("noise spectrum: frequency and density differ in length or start at or below zero")
+    return noise_rms(f, current_density / (2 * np.pi * f), f_lo, f_hi=f_hi)
+
+
 def mean_current(t, i, t0, t1):
     """Time-averaged current over [t0, t1] (trapezoidal). The window must lie inside the record."""
     t = _finite("t", t)

@@ -360,16 +360,8 @@ def noise_per_cycle_pf(folder, vdd, vref):
     """Input-referred rms a cycle (pF) and the in-band total (aF): an estimate, as the noise bench makes it."""
     text = open(modrun.env("SIGNOFF_NETLIST")).read()
     op = statebench.op_points(folder, vdd, vref, statebench.OP_NODES, tag="model_op")
-    modrun.run_all(folder, {f"model_noise_{n}": noise_bench.deck(text, op, vdd, vref, n) for n in noise_bench.PARTS})
-    parts = {}
-    for n, (_, _, cap) in noise_bench.PARTS.items():
-        fr, (density,) = core.read_wrdata(os.path.join(folder, f"noise_{n}_spectrum.dat"), 1)
-        if n in noise_bench.AUTOZEROED:
-            folded = core.noise_rms(fr, density, BW_HZ, fs=FS_HZ) * cap / noise_bench.VSTEP * noise_bench.BAND * 1e18
-            direct = core.noise_rms(fr, density, noise_bench.F_AZ, fs=FS_HZ, f_hi=BW_HZ) * cap / noise_bench.VSTEP * 1e18
-            parts[n] = math.hypot(folded, direct)
-        else:
-            parts[n] = core.noise_rms(fr, density, noise_bench.F_LO) * cap / noise_bench.VSTEP * noise_bench.BAND * 1e18
+    modrun.run_all(folder, noise_bench.decks(text, op, vdd, vref, prefix="model_noise"))
+    parts, _ = noise_bench.contributions(folder)
     total_af = core.rss(parts)
     return total_af * 1e-6 * math.sqrt(FS_HZ / (2 * BW_HZ)), total_af, parts
 

@@ -199,6 +199,18 @@ Each failure met while designing, with its cause and its fix. Newest last.
   would have begun after an hour and ended past CI's limit. Fix: `static` runs it at ff_cold beside its
   three points (`benches/overload.py` holds the record and its reading), and `overload_recovery` reads
   `static.loop_recovery_cycles`.
+- **The noise estimate read 102.66 aF at ff, 1.98 V, 125 C, and 101.32 aF at 1.62 V** (res and cap
+  low, extracted core, `signoff sim signoff/madrona.toml noise --corner ff_cold --at temp=125`, on the
+  tree of b72ce31). Cause: the electrode term took each pin's voltage from 10 kHz to 10 GHz times the
+  whole 3.5 pF, 20.6 aF an electrode against 14.6 aF for the charge sqrt(kT x 3.5 pF) at 125 C. What
+  the pin's spectrum adds above 1 GHz is the sensor's 20 ohm moving charge between the 1 pF pad and
+  the 2.5 pF plate behind it, which leaves the electrode's charge as it was. The feedback terms read
+  TA, TB, FA and FB one by one, so VCM's noise on TA and TB counted as four independent parts. Fix: the
+  bench reads the sampled charges as currents through bench-only 0 V sources, at the electrode pins and
+  in series with Cfb1's units, and takes them as they reach the integrator, (E1 + E2) - (E3 + E4) and
+  Cfb1a - Cfb1b. One electrode alone then reads 24.0 aF, since the mass's noise sits on all four, but
+  it leaves no differential charge. The same runs read 97.30 aF at 1.98 V and 95.87 aF at 1.62 V
+  (electrodes 26.53 and 26.72 aF, feedback 4.11 and 4.14 aF). The row `noise_fast_hot` keeps the case.
 ## simulation cost (counted budget)
 - **ff_cold cost 2.9x tt a cycle, and the phase generator was the cause.** `make cost` of the circuit
   of ba3f904: 3.7 core-seconds a cycle at ff_cold against 1.1 at tt, 4170 Newton iterations a cycle
