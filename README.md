@@ -41,14 +41,15 @@ trim").
 ## Results
 
 The table is printed by `python3 doc/results_table.py build/signoff/madrona/spec/values.csv` from
-run CI: `.ci/run` in a fresh clone of commit 2f7c099 with an empty HOME, on 8 cores of this machine
-(2965 s wall time; three ngspice runs of another job shared the machine for its first minutes). Every transistor figure comes from the whole modulator with the **extracted core**
+run CI: `.ci/run` in a fresh clone of commit 6730173 with an empty HOME, on 8 cores of this machine
+(3419 s wall time). Every transistor figure comes from the whole modulator with the **extracted core**
 (`ota` and `integ1` from their layouts, capacitance only) and every other cell from its schematic;
 `sndr`, `dynamic_range` and `trim_convergence` come from the **model** (the loop's equations with the
 corner's block parameters), and `noise` is an **estimate** from .noise of each clock phase (ngspice has
 no periodic noise analysis). The decimator rows have no corner and stand under tt. Mismatch rows give
 mean -3 sigma .. mean +3 sigma of 20 seeds at tt. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C,
-res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
+res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low). `noise_fast_hot` stands
+under ff_cold but runs its process and passives at 125 C, at 1.62 and 1.98 V.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -59,9 +60,9 @@ res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 | `linearity` | <= 0.5 % of FS | 0.0061 | 0.0666 | 0.0242 | 0.0484 |
 | `ota1_gain` | >= 66 dB | 75.76 | 73.96 | 75.16 | 75.95 |
 | `ota1_phase_margin` | >= 60 deg | 85 | 87.41 | 88.09 | 81.33 |
-| `noise` | <= 100 aF rms | 79.98 | 84.97 | 62.59 | 75.12 |
-| `sndr` | >= 64 dB | 72.33 | 71.81 | 74.49 | 71.8 |
-| `dynamic_range` | >= 74 dB | 73.35 | 72.79 | 75.45 | 73.87 |
+| `noise` | <= 100 aF rms | 74.78 | 78.4 | 57.37 | 70.93 |
+| `sndr` | >= 64 dB | 72.91 | 72.56 | 75.29 | 72.33 |
+| `dynamic_range` | >= 74 dB | 73.93 | 73.48 | 76.21 | 74.35 |
 | `model_agreement` | <= 0.5 % of FS | 0.436 | 0.1817 | 0.5208 | 0.4603 |
 | `trim_convergence` | <= 1 steps | 0 | 0 | 0 | 0 |
 | `gain` | 0.8 .. 1.2 | 0.9563 | 0.8439 | 0.844 | 1.087 |
@@ -89,6 +90,7 @@ res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 | `selftest_window_long` | <= 400 ns | 345.2 | 349.6 | 346.1 | 345.9 |
 | `selftest_precharge` | >= 100 ns | 144 | 134.8 | 139.2 | 148.1 |
 | `selftest_timer_edges` | 2 .. 2 edges | 2 | 2 | 2 | 2 |
+| `noise_fast_hot` | <= 100 aF rms |  |  |  | 95.87 .. 97.3 |
 | `startup_slow_ramp` | <= 20 us | 0 | 0 | 0 | 0 |
 | `startup_live_match` | <= 5 % | 0.0007234 | 0.0003273 | 0.00678 | 0.0001823 |
 | `swing_v1` | <= 0.15 V a side | 0.0355 |  |  | 0.0324 |
@@ -100,15 +102,19 @@ res/cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low).
 | `decimator_gain` | <= 0 words | 0 |  |  |  |
 
 Notes on the figures of run CI:
-- Simulation budget, as `benches/coretime.py` printed it in run CI: 7902 whole-modulator cycles
-  in 73 runs (at most 9,000), 446 ngspice runs, 233.6 core-minutes; longest chain: sine at tt, 1195
-  cycles, started 2 s after the first run; runs at once: at most 8 on 8 cores; ff_cold against tt a
-  cycle: 0.63. `make cost` (doc/cost.md, run on 0a1fe98's tree) records the cost a cycle against the
+- Simulation budget, as `benches/coretime.py` printed it in run CI: 7934 whole-modulator cycles
+  in 75 runs (at most 9,000), 384 ngspice runs, 270.1 core-minutes; longest chain: sine at tt, 1195
+  cycles, started 1 s after the first run; runs at once: at most 8 on 8 cores; ff_cold against tt a
+  cycle: 0.74. `make cost` (doc/cost.md, run on 0a1fe98's tree) records the cost a cycle against the
   circuit of ba3f904 side by side: 2.22x less at tt and 6.28x less at ff_cold.
 - Run CI ended SIGNOFF OPEN for `madrona`: only `model_agreement` missed, at ss_cold (0.5208 % of FS
   against 0.5 %; met at the other corners), and it stands in `signoff/pending` with its three recorded
   attempts. `integ1` and `ota` ended SIGNOFF PASS.
-- `dynamic_range` is a stretch row and stays unmet at three corners (`signoff/pending`).
+- `dynamic_range` is a stretch row and stays unmet at tt and ss_hot (`signoff/pending`).
+- Noise is worst at the fast, hot end of the range. With ff_cold's process and passives at 125 C the
+  estimate reads 97.30 aF at 1.98 V and 95.87 aF at 1.62 V (`noise_fast_hot`), against 78.4 aF at
+  ss_hot. The electrodes and the feedback pair enter it as the charge they sample, read
+  differentially (datasheet, note 2 of "Results").
 - Self-test rows: `selftest_response` and `selftest_model_agreement` come from one 421-cycle transient
   on the bench sensor with mechanics at tt (extracted core); the model's prediction from this corner's
   force windows read the same 48.56 fF, since both readings fall on the 2 x 64 window's 0.24 fF grid.

@@ -97,7 +97,7 @@ the imbalance read, so a positive code cancels a positive offset. The step follo
 ## Results
 
 Every row of the specification and the project's own rows, from run CI: `.ci/run` in a fresh clone of
-commit 2f7c099, table printed by `python3 doc/results_table.py` from its `spec/values.csv`. Every
+commit 6730173, table printed by `python3 doc/results_table.py` from its `spec/values.csv`. Every
 transistor figure is of the whole modulator with the core (`ota` and `integ1`) simulated from its layout
 extraction (capacitance only) and every other cell from its schematic. `sndr`, `dynamic_range` and
 `trim_convergence` come from the model with the corner's block parameters. An empty cell is a corner at
@@ -112,9 +112,9 @@ which the row is not judged. The decimator rows have no corner and stand under t
 | `linearity` | <= 0.5 % of FS | 0.0061 | 0.0666 | 0.0242 | 0.0484 |
 | `ota1_gain` | >= 66 dB | 75.76 | 73.96 | 75.16 | 75.95 |
 | `ota1_phase_margin` | >= 60 deg | 85 | 87.41 | 88.09 | 81.33 |
-| `noise` | <= 100 aF rms | 79.98 | 84.97 | 62.59 | 75.12 |
-| `sndr` | >= 64 dB | 72.33 | 71.81 | 74.49 | 71.8 |
-| `dynamic_range` | >= 74 dB | 73.35 | 72.79 | 75.45 | 73.87 |
+| `noise` | <= 100 aF rms | 74.78 | 78.4 | 57.37 | 70.93 |
+| `sndr` | >= 64 dB | 72.91 | 72.56 | 75.29 | 72.33 |
+| `dynamic_range` | >= 74 dB | 73.93 | 73.48 | 76.21 | 74.35 |
 | `model_agreement` | <= 0.5 % of FS | 0.436 | 0.1817 | 0.5208 | 0.4603 |
 | `trim_convergence` | <= 1 steps | 0 | 0 | 0 | 0 |
 | `gain` | 0.8 .. 1.2 | 0.9563 | 0.8439 | 0.844 | 1.087 |
@@ -142,6 +142,7 @@ which the row is not judged. The decimator rows have no corner and stand under t
 | `selftest_window_long` | <= 400 ns | 345.2 | 349.6 | 346.1 | 345.9 |
 | `selftest_precharge` | >= 100 ns | 144 | 134.8 | 139.2 | 148.1 |
 | `selftest_timer_edges` | 2 .. 2 edges | 2 | 2 | 2 | 2 |
+| `noise_fast_hot` | <= 100 aF rms |  |  |  | 95.87 .. 97.3 |
 | `startup_slow_ramp` | <= 20 us | 0 | 0 | 0 | 0 |
 | `startup_live_match` | <= 5 % | 0.0007234 | 0.0003273 | 0.00678 | 0.0001823 |
 | `swing_v1` | <= 0.15 V a side | 0.0355 |  |  | 0.0324 |
@@ -155,8 +156,15 @@ which the row is not judged. The decimator rows have no corner and stand under t
 (1) `residual_offset`: the code comes from the trim procedure below, run on the model of each corner's
 die at 27 C and 1.8 V, and is held on transistors at the corner with +0.21 pF applied.
 
-(2) `noise`: ngspice has no periodic noise analysis, so the figure is an estimate from .noise of each
-clock phase, with OTA1's noise weighted by the autozero's transfer. Its contributions are plotted below.
+(2) `noise` and `noise_fast_hot`: ngspice has no periodic noise analysis, so the figure is an estimate
+from .noise of each clock phase. The electrodes and the feedback pair contribute the charge that they
+sample at the end of P1, read as the current through the electrode pins and through Cfb1's units. Each
+is taken as it reaches the integrator, (E1 + E2) - (E3 + E4) and Cfb1a - Cfb1b, so the mass's and
+VCM's noise, which sits on every electrode and on both feedback capacitors alike, leaves no charge.
+OTA1's noise is weighted by the autozero's transfer. The worst case of the range is fast and hot.
+`noise_fast_hot` runs ff_cold's process and passives at 125 C and reads 97.30 aF at 1.98 V and
+95.87 aF at 1.62 V in run CI (extracted core). Its column is ff_cold's, although it does not run at
+-40 C. The contributions at the four corners are plotted below.
 
 (3) `offset_untrimmed` and `trim_dnl`: mean -3 sigma .. mean +3 sigma over 20 fixed-seed mismatch
 samples at tt.
@@ -167,7 +175,7 @@ signoff/ota.toml` and `signoff run signoff/integ1.toml`, whose configurations ha
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | `ota_gain` | >= 66 dB | 75.771 dB | 73.967 dB | 75.952 dB |
-| `integ1_ratio` | 0.0245 .. 0.0255 | 0.024956 .. 0.024967 | 0.025243 .. 0.025258 | 0.024681 .. 0.024686 |
+| `integ1_ratio` | 0.0245 .. 0.0255 | 0.0249591 .. 0.0249671 | 0.0252451 .. 0.0252598 | 0.0246859 .. 0.0246861 |
 
 ![static transfer](img/static.png)
 
