@@ -77,9 +77,10 @@ def sensor_probes(net):
     return sensor.sub(lambda m: f"{pins}\nxs e1s e2s e3s e4s pm 0 sensor{m.group(1)}", net)
 
 
-def deck(netlist_text, op, vdd, vref, name):
+def deck(probed_text, op, vdd, vref, name):
+    """One part's .noise deck, on a netlist that feedback_probes has already split."""
     state, expr, _ = PARTS[name]
-    net = statebench.network(feedback_probes(netlist_text), state, op, vdd, vref, "ota1", False, gmin=1e-11)
+    net = statebench.network(probed_text, state, op, vdd, vref, "ota1", False, gmin=1e-11)
     # .noise needs an input source with an AC value; the input-referred figure is not used
     net = net.replace(f"Vref vref_s 0 {vref}", f"Vref vref_s 0 DC {vref} AC 1")
     net = sensor_probes(net)
@@ -105,7 +106,8 @@ def deck(netlist_text, op, vdd, vref, name):
 
 
 def decks(netlist_text, op, vdd, vref, prefix="noise"):
-    return {f"{prefix}_{n}": deck(netlist_text, op, vdd, vref, n) for n in PARTS}
+    probed = feedback_probes(netlist_text)
+    return {f"{prefix}_{n}": deck(probed, op, vdd, vref, n) for n in PARTS}
 
 
 def contributions(folder):
