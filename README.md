@@ -112,7 +112,7 @@ Notes on the figures of run CI:
   attempts. `integ1` and `ota` ended SIGNOFF PASS.
 - `dynamic_range` is a stretch row and stays unmet at tt and ss_hot (`signoff/pending`).
 - Noise is worst at the fast, hot end of the range. With ff_cold's process and passives at 125 C the
-  estimate reads 97.30 aF at 1.98 V and 95.87 aF at 1.62 V (`noise_fast_hot`), against 78.4 aF at
+  estimate reads 97.30 aF at 1.98 V and 95.87 aF at 1.62 V (`noise_fast_hot`, extracted core), against 78.4 aF at
   ss_hot. The electrodes and the feedback pair enter it as the charge they sample, read
   differentially (datasheet, note 2 of "Results").
 - Self-test rows: `selftest_response` and `selftest_model_agreement` come from one 421-cycle transient
